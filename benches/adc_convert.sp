@@ -4,14 +4,17 @@
 .include netlists/tisel_top.sp
 .model tisel_ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/tisel_ctrl.vvp"] delay=10p)
 
+* differential input of this run, in volts
+.param level=0
+
 * supplies
 vsa vdda 0 {vdd}
 vsd vddd 0 {vddd}
 vsb vbias 0 {vdd}
 
-* five DC inputs through 1 kOhm per side, each changing 10 ns after a window closes
-vsp srcp 0 pwl(0 0.05 225n 0.05 226n 0.15 425n 0.15 426n 0.25 625n 0.25 626n 0.35 825n 0.35 826n 0.45)
-vsn srcn 0 pwl(0 0.45 225n 0.45 226n 0.35 425n 0.35 426n 0.25 625n 0.25 626n 0.15 825n 0.15 826n 0.05)
+* DC input through 1 kOhm per side
+vsp srcp 0 {0.25 + level / 2}
+vsn srcn 0 {0.25 - level / 2}
 rsp srcp vinp 1k
 rsn srcn vinn 1k
 
@@ -41,7 +44,7 @@ save v(vdda) v(vddd) v(enable) v(srcp) v(srcn) i(vsa) i(vsd) i(vib)
 * parked circuit fails in some mismatch samples. The windows are judged against the same
 * run's taps, so a looser reltol serves and halves the time of these long runs.
 option reltol=3e-4
-tran 10p 1040n 0 50p uic
+tran 10p 240n 0 50p uic
 set filetype=binary
 write adc_convert.raw
 .endc

@@ -7,9 +7,10 @@ vsa vdda 0 {vdd}
 vsd vddd 0 {vddd}
 vsb vbias 0 {vdd}
 
-* input stair through 1 kOhm per side
-vsp srcp 0 pwl(0 0.05 50n 0.05 51n 0.25 85n 0.25 86n 0.45)
-vsn srcn 0 pwl(0 0.45 50n 0.45 51n 0.25 85n 0.25 86n 0.05)
+* full-scale negative input through 1 kOhm per side
+* VCO P runs at its lowest current and VCO N at its highest.
+vsp srcp 0 0.05
+vsn srcn 0 0.45
 rsp srcp vinp 1k
 rsn srcn vinn 1k
 
@@ -23,8 +24,11 @@ vib bout ibias 0
 ven ensrc 0 pwl(0 0 2n 0 2.1n {vdd})
 ren ensrc enable 50
 
-* logic absent: clock held low, no count gate, no sample
-xcore vdda vddd 0 vinp vinn ibias 0 enable 0 0 clk_logic enable_logic
+* count gate held open, so the counted taps drive running dividers
+vgate gatesrc 0 {vddd}
+
+* logic absent: clock and sample held low
+xcore vdda vddd 0 vinp vinn ibias 0 enable gatesrc 0 clk_logic enable_logic
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19
 + c0 c1 c2 c3 c4 c5 c6 c7 tisel_core
 
@@ -34,9 +38,10 @@ save v(vdda) v(enable) v(srcp) v(srcn)
 + v(xcore.dp_b0) v(xcore.dp_b1) v(xcore.dp_b2) v(xcore.dp_b3) v(xcore.dp_b4)
 + v(xcore.dn_a0) v(xcore.dn_a1) v(xcore.dn_a2) v(xcore.dn_a3) v(xcore.dn_a4)
 + v(xcore.dn_b0) v(xcore.dn_b1) v(xcore.dn_b2) v(xcore.dn_b3) v(xcore.dn_b4)
++ v(xcore.vrp) v(xcore.vrn) v(xcore.ap0) v(xcore.bp0) v(xcore.an0) v(xcore.bn0)
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples.
-tran 10p 120n 0 50p uic
+tran 10p 52n 0 50p uic
 set filetype=binary
 write ring.raw
 .endc

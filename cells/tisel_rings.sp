@@ -4,30 +4,28 @@
 + ap0 ap1 ap2 ap3 ap4 bp0 bp1 bp2 bp3 bp4
 + an0 an1 an2 an3 an4 bn0 bn1 bn2 bn3 bn4 vrp vrn
 
-* delay the release edge for the start seed
+* delay the release edge for the clamp gate
 xd1 d1 en vdda vss tisel_rings_inv
 xd2 d2 d1 vdda vss tisel_rings_inv
 xd3 d3 d2 vdda vss tisel_rings_inv
-xd4 kick d3 vdda vss tisel_rings_inv
-xd5 kickb kick vdda vss tisel_rings_inv
-cw_kick kick vss 2f
-cw_kickb kickb vss 2f
+xd4 delayed d3 vdda vss tisel_rings_inv
+cw_delayed delayed vss 2f
 
 * gate the supply clamps
 * The clamp gate is the nor of en and the delayed edge, so at power-down the
 * clamp closes only after the cut switch has opened.
 xcn1 clamp en vss vss sg13_lv_nmos w=0.3u l=0.13u
-xcn2 clamp kick vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcn2 clamp delayed vss vss sg13_lv_nmos w=0.3u l=0.13u
 xcp1 clampm en vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xcp2 clamp kick clampm vdda sg13_lv_pmos w=0.6u l=0.13u
+xcp2 clamp delayed clampm vdda sg13_lv_pmos w=0.6u l=0.13u
 cw_clamp clamp vss 2f
 
 * place both oscillators
-xvp vdda vss tail_p enb clamp kick kickb ap0 ap1 ap2 ap3 ap4 bp0 bp1 bp2 bp3 bp4 vrp tisel_rings_vco
-xvn vdda vss tail_n enb clamp kick kickb an0 an1 an2 an3 an4 bn0 bn1 bn2 bn3 bn4 vrn tisel_rings_vco
+xvp vdda vss tail_p en enb clamp ap0 ap1 ap2 ap3 ap4 bp0 bp1 bp2 bp3 bp4 vrp tisel_rings_vco
+xvn vdda vss tail_n en enb clamp an0 an1 an2 an3 an4 bn0 bn1 bn2 bn3 bn4 vrn tisel_rings_vco
 .ends tisel_rings
 
-.subckt tisel_rings_vco vdda vss tail enb clamp kick kickb a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 vr
+.subckt tisel_rings_vco vdda vss tail en enb clamp a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 vr
 
 * cut the tail and clamp the supply
 * The cut switch well sits on the tail, because body effect from vdda
@@ -68,19 +66,34 @@ xpb2 b2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpb3 b3 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpb4 b4 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
+* time the seed from the ring supply
+* The seed edge comes when the ring supply first reaches about one nmos
+* threshold, where the rings leave their common rest point. The seed then
+* holds until power-down, because the supply dips while the bias settles.
+xdetect_reset sense en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xdetect_hold hold seed vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xdetect_p sense vr hold vdda sg13_lv_pmos w=0.15u l=1u $ weak, so the trip sits near the nmos threshold
+xdetect_n sense vr vss vss sg13_lv_nmos w=0.3u l=0.13u
+xseed_p seed sense vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ sharp seed edge
+xseed_n seed sense vss vss sg13_lv_nmos w=0.15u l=0.13u
+cw_sense sense vss 0.5f
+cw_hold hold vss 0.2f
+cw_seed seed vss 1f
+
 * seed the start
-* Every node carries the same minimum nmos gate capacitor, gate as the driven
-* plate. The smallest MIM cap (2 fF) cost 11% of the tuning span.
-xsa0 a0 kick a0 vss sg13_lv_nmos w=0.15u l=0.13u
-xsa1 a1 vss a1 vss sg13_lv_nmos w=0.15u l=0.13u
-xsa2 a2 vss a2 vss sg13_lv_nmos w=0.15u l=0.13u
-xsa3 a3 vss a3 vss sg13_lv_nmos w=0.15u l=0.13u
-xsa4 a4 vss a4 vss sg13_lv_nmos w=0.15u l=0.13u
-xsb0 b0 kickb b0 vss sg13_lv_nmos w=0.15u l=0.13u
-xsb1 b1 vss b1 vss sg13_lv_nmos w=0.15u l=0.13u
-xsb2 b2 vss b2 vss sg13_lv_nmos w=0.15u l=0.13u
-xsb3 b3 vss b3 vss sg13_lv_nmos w=0.15u l=0.13u
-xsb4 b4 vss b4 vss sg13_lv_nmos w=0.15u l=0.13u
+* Every node carries the same minimum nmos gate capacitor, gate as the plate,
+* and every plate sits at vdda once running. The plates of A0 and B1 rise with
+* the seed edge, which pushes A0 up and B0 down, the anti-phase mode.
+xsa0 a0 seed a0 vss sg13_lv_nmos w=0.15u l=0.13u
+xsa1 a1 vdda a1 vss sg13_lv_nmos w=0.15u l=0.13u
+xsa2 a2 vdda a2 vss sg13_lv_nmos w=0.15u l=0.13u
+xsa3 a3 vdda a3 vss sg13_lv_nmos w=0.15u l=0.13u
+xsa4 a4 vdda a4 vss sg13_lv_nmos w=0.15u l=0.13u
+xsb0 b0 vdda b0 vss sg13_lv_nmos w=0.15u l=0.13u
+xsb1 b1 seed b1 vss sg13_lv_nmos w=0.15u l=0.13u
+xsb2 b2 vdda b2 vss sg13_lv_nmos w=0.15u l=0.13u
+xsb3 b3 vdda b3 vss sg13_lv_nmos w=0.15u l=0.13u
+xsb4 b4 vdda b4 vss sg13_lv_nmos w=0.15u l=0.13u
 
 * add ring wiring
 cw_a0 a0 vss 1.5f

@@ -1,42 +1,98 @@
-# adc_convert measurement
+# adc_convert runs and measurement
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 
 from . import report, windows
-from .waveform import MeasurementError, plateaus
+from .waveform import MeasurementError
 
-LEVELS = 5
+LEVELS = (-0.4, -0.2, 0.0, 0.2, 0.4)
+DECK = Path("benches/adc_convert.sp")
+RAW = "adc_convert.raw"
+
+
+def level_folder(folder, index):
+    return folder / f"level_{index}"
+
+
+def deck(root, header, netlist, level):
+    """The bench deck for one input level, with the sign-off's models and cells and a local link to the logic."""
+    text = (root / DECK).read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace("$ROOT/build/tisel_ctrl.vvp", "./cosim.vvp")
+    body, count = re.subn(r"(?m)^\.param level=\S+$", f".param level={level}", body)
+    if count != 1:
+        raise MeasurementError(f"{DECK} must hold exactly one '.param level=' line")
+    return f"{title} at {level:+.1f} V\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
+
+
+def simulate(folder):
+    """Run one ngspice process for each level side by side, each in its own folder."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the sign-off's models and cells")
+    root = Path.cwd()
+    logic = root / "build" / "tisel_ctrl.vvp"
+    if not logic.is_file():
+        raise MeasurementError(f"{logic} is missing; run make logic")
+
+    # start every level
+    runs = []
+    for index, level in enumerate(LEVELS):
+        place = level_folder(folder, index)
+        place.mkdir(parents=True, exist_ok=True)
+        link = place / "cosim.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(logic)
+        (place / "run.sp").write_text(deck(root, header, netlist, level))
+        with open(place / "run.log", "w") as log:
+            runs.append(subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT))
+        print(f"adc_convert: started {level:+.1f} V in {place}", file=sys.stderr)
+
+    # wait for all of them
+    failed = []
+    for index, process in enumerate(runs):
+        place = level_folder(folder, index)
+        process.wait()
+        log = (place / "run.log").read_text(errors="replace")
+        if process.returncode != 0 or not (place / RAW).is_file() or re.search(r"(?i)timestep too small|simulation\(s\) aborted|^error", log, re.M):
+            failed.append(f"{LEVELS[index]:+.1f} V (see {place / 'run.log'})")
+        print(f"adc_convert: {LEVELS[index]:+.1f} V finished with status {process.returncode}", file=sys.stderr)
+    if failed:
+        raise MeasurementError(f"ngspice failed at {', '.join(failed)}")
+    return folder
 
 
 def measure(folder):
-    run = windows.Run(folder, "adc_convert.raw")
-    plot, rows, rises, errors = run.plot, run.rows, run.rises, run.errors
-
-    # one code for each DC input
-    steps = plateaus(plot.time, plot["v(srcp)"] - plot["v(srcn)"], 1e-4, 150e-9)
-    bounds = [windows.window_bounds(rises, row["time_ps"] * 1e-12) for row in rows]
-    codes = []
-    for start, end, volts in steps:
-        inside = [row for row, (opened, closed) in zip(rows, bounds) if start + 2e-9 <= opened and closed <= end]
-        if inside:
-            codes.append((volts, inside[0]["code"]))
-    if len(codes) != LEVELS:
-        raise MeasurementError(f"found a window on {len(codes)} DC inputs, not {LEVELS}")
-    codes.sort()
-    values = [code for _, code in codes]
-    if None in values:
-        raise MeasurementError("a window's code is unknown")
+    codes, errors, unknown = [], [], 0
+    for index, level in enumerate(LEVELS):
+        place = level_folder(folder, index)
+        run = windows.Run(place, RAW)
+        volts = float(np.mean(run.plot["v(srcp)"] - run.plot["v(srcn)"]))
+        if abs(volts - level) > 1e-3:
+            raise MeasurementError(f"{place} ran at {volts:+.3f} V, not {level:+.1f} V")
+        if not run.rows:
+            raise MeasurementError(f"{place} holds no complete window")
+        if run.rows[0]["code"] is None:
+            raise MeasurementError(f"the window at {level:+.1f} V has an unknown code")
+        codes.append(run.rows[0]["code"])
+        errors.append(float(np.max(run.errors)))
+        unknown += windows.unknown_cycles(place / "ctrl_unknown.log")
 
     figures = {
-        "code_error_lsb": float(np.max(errors)),
-        "reversals": int(np.sum(np.diff(values) < 0)),
-        "unknown_cycles": windows.unknown_cycles(folder / "ctrl_unknown.log"),
-        "windows": len(rows),
+        "code_error_lsb": max(errors),
+        "reversals": int(np.sum(np.diff(codes) < 0)),
+        "unknown_cycles": unknown,
     }
-    for index, (volts, code) in enumerate(codes):
+    for index, code in enumerate(codes):
         figures[f"code_{index}"] = code
     return figures
 
 
 if __name__ == "__main__":
-    report.main(measure)
+    report.main(lambda folder: measure(simulate(folder)))

@@ -4,11 +4,17 @@ from . import report
 from .frequencies import differential
 from .rawfile import transient
 from .transfer import offset_share
+from .waveform import MeasurementError
 
 
 def measure(folder):
-    inputs, values = differential(transient(folder / "ring.raw"))
-    return {"offset_pct": offset_share(inputs, values)}
+    inputs, values = differential(transient(folder / "offset.raw"))
+    if inputs.size != 2:
+        raise MeasurementError(f"expected a full-scale input and zero, found {inputs.size} DC inputs")
+    figures = {"offset_pct": offset_share(inputs, values)}
+    for volts, value in zip(inputs, values):
+        figures[f"fd_{volts:+.1f}_mhz".replace("+", "p").replace("-", "m").replace(".", "")] = float(value) / 1e6
+    return figures
 
 
 if __name__ == "__main__":

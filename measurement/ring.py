@@ -28,8 +28,10 @@ def measure(folder):
         raise MeasurementError(f"expected one enable edge, found {release.size}")
     release = release[0]
     steps = input_steps(plot)
-    if len(steps) != 3:
-        raise MeasurementError(f"expected three DC inputs, found {len(steps)}")
+    if len(steps) != 1:
+        raise MeasurementError(f"expected one DC input, found {len(steps)}")
+    start, end, volts = steps[0]
+    label = f"{volts:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")
 
     figures = {}
     worst_step = 0.0
@@ -37,20 +39,21 @@ def measure(folder):
     worst_delay = 0.0
     for vco in VCOS:
         times, positions = phase.comb_edges(plot.time, taps(plot, vco), level)
-        for start, end, volts in steps:
-            chosen = phase.settled(times, positions, max(start, release) + SETTLE, end)
-            errors = phase.step_errors(*chosen)
-            worst_step = max(worst_step, float(np.max(np.abs(errors))) * 100)
-            figures[f"freq_{vco}_{volts:+.1f}_mhz".replace("+", "p").replace("-", "m").replace(".", "")] = phase.frequency(*chosen) / 1e6
 
-        # start-up at the first input
-        start, end, _ = steps[0]
-        first = phase.settled(times, positions, max(start, release) + SETTLE, end)
-        final = phase.period(*first)
-        locked = phase.lock_time(times, positions, release, end, final)
+        # steps once settled
+        chosen = phase.settled(times, positions, max(start, release) + SETTLE, end)
+        errors = phase.step_errors(*chosen)
+        worst_step = max(worst_step, float(np.max(np.abs(errors))) * 100)
+        figures[f"freq_{vco}_{label}_mhz"] = phase.frequency(*chosen) / 1e6
+
+        # start-up
+        locked = phase.lock_time(times, positions, release, end, phase.period(*chosen))
         worst_lock = max(worst_lock, (locked - release) * 1e9)
         share = phase.first_a_to_b(times, positions, release)
         worst_delay = max(worst_delay, abs(share - 0.5) * phase.STEPS)
+
+        # ring supply at the end of the run
+        figures[f"ring_supply_{vco}_v"] = float(plot[f"v(xcore.vr{vco})"][-1])
 
     return {"step_error_pct": worst_step, "lock_ns": worst_lock, "ab_first_delay_error_steps": worst_delay, **figures}
 

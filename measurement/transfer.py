@@ -29,14 +29,18 @@ def span(inputs, values):
 
 
 def offset_share(inputs, values):
-    """Value at zero input as a share of the end-to-end change, in percent."""
+    """Value at zero input as a share of full scale, in percent.
+
+    Full scale is twice the change from zero to the top input, the end-to-end change of an odd transfer."""
     inputs = np.asarray(inputs, dtype=float)
     values = np.asarray(values, dtype=float)
     zero = np.nonzero(np.isclose(inputs, 0.0, atol=1e-3))[0]
     if zero.size != 1:
         raise MeasurementError("offset needs exactly one input at 0 V")
-    order = np.argsort(inputs)
-    scale = values[order][-1] - values[order][0]
+    top = int(np.argmax(inputs))
+    if inputs[top] <= 0.0:
+        raise MeasurementError("offset needs an input above 0 V")
+    scale = 2.0 * (values[top] - values[zero[0]])
     if scale == 0:
-        raise MeasurementError("the transfer has no end-to-end change")
+        raise MeasurementError("the transfer has no change from zero to the top input")
     return float(values[zero[0]] / scale * 100.0)

@@ -8,44 +8,43 @@ from measurement import convert_bench, windows
 from measurement.waveform import MeasurementError
 
 STEP = 2e-12
-OPENS = [35.05e-9 + 200e-9 * index for index in range(5)]
-LEVELS = [-0.4, -0.2, 0.0, 0.2, 0.4]
+OPEN = 35.05e-9
 
 
-def convert_run(tmp_path, codes=None):
-    """Five windows on five DC inputs; each VCO runs at 700 MHz +/- 500 MHz/V."""
-    time = np.arange(0, 1040e-9, STEP)
-    changes = [225e-9 + 200e-9 * index for index in range(4)]
-    volts = np.asarray(LEVELS)[np.searchsorted(changes, time)]
+def level_run(place, volts, code=None, ran_at=None):
+    """One level's run: a window from 35 ns; each VCO runs at 700 MHz +/- 500 MHz/V."""
+    place.mkdir(parents=True)
+    time = np.arange(0, 240e-9, STEP)
+    applied = volts if ran_at is None else ran_at
     vectors = {"time": time, "v(vdda)": np.full(time.size, 1.2),
-               "v(srcp)": 0.25 + volts / 2, "v(srcn)": 0.25 - volts / 2}
+               "v(srcp)": np.full(time.size, 0.25 + applied / 2), "v(srcn)": np.full(time.size, 0.25 - applied / 2)}
     sample = np.zeros(time.size)
-    for start in OPENS:
-        for edge in (start, start + 180e-9):
-            sample[(time >= edge) & (time < edge + 10e-9)] = 1.2
+    for edge in (OPEN, OPEN + 180e-9):
+        sample[(time >= edge) & (time < edge + 10e-9)] = 1.2
     vectors["v(xtop.xcore.sample)"] = sample
     steps = {}
     for vco, sign in (("p", 1), ("n", -1)):
-        cycles = np.cumsum(700e6 + sign * 500e6 * volts) * STEP
+        cycles = (700e6 + sign * 500e6 * volts) * time
         for name, value in taps_from_phase(time, cycles).items():
             vectors[f"v(xtop.xcore.d{vco}_{name})"] = value
-        steps[vco] = [int(round(10 * (np.interp(start + 180e-9, time, cycles) - np.interp(start, time, cycles))))
-                      for start in OPENS]
-    write_raw(tmp_path / "adc_convert.raw", vectors)
+        steps[vco] = int(round(10 * 180e-9 * (700e6 + sign * 500e6 * volts)))
+    write_raw(place / "adc_convert.raw", vectors)
 
-    lines = [" ".join(windows.FIELDS)]
-    for index, start in enumerate(OPENS):
-        code = steps["p"][index] - steps["n"][index] if codes is None else codes[index]
-        values = [int((start + 200e-9) * 1e12), code, 0, 0, 0, 0, steps["p"][index], 1, 0, 0, steps["p"][index],
-                  steps["n"][index], 1, 0, 0, steps["n"][index]]
-        lines.append(" ".join(map(str, values)))
-    (tmp_path / "ctrl.log").write_text("\n".join(lines) + "\n")
-    (tmp_path / "ctrl_unknown.log").write_text("time_ps\n")
+    found = steps["p"] - steps["n"] if code is None else code
+    values = [int((OPEN + 200e-9) * 1e12), found, 0, 0, 0, 0, steps["p"], 1, 0, 0, steps["p"],
+              steps["n"], 1, 0, 0, steps["n"]]
+    (place / "ctrl.log").write_text(" ".join(windows.FIELDS) + "\n" + " ".join(map(str, values)) + "\n")
+    (place / "ctrl_unknown.log").write_text("time_ps\n")
+
+
+def convert_runs(folder, codes=(None,) * 5):
+    for index, (volts, code) in enumerate(zip(convert_bench.LEVELS, codes)):
+        level_run(convert_bench.level_folder(folder, index), volts, code)
 
 
 def test_five_rising_inputs_give_rising_codes(tmp_path):
     print("adc_convert: five DC inputs, codes -720 to +720")
-    convert_run(tmp_path)
+    convert_runs(tmp_path)
     figures = convert_bench.measure(tmp_path)
     assert figures["reversals"] == 0
     assert figures["code_error_lsb"] < 1.0
@@ -54,16 +53,60 @@ def test_five_rising_inputs_give_rising_codes(tmp_path):
 
 
 def test_a_reversal_is_counted(tmp_path):
-    convert_run(tmp_path, codes=[-720, -360, 10, -5, 720])
+    print("adc_convert: a code below its neighbour on the left is one reversal")
+    convert_runs(tmp_path, codes=(-720, -360, 10, -5, 720))
     assert convert_bench.measure(tmp_path)["reversals"] == 1
 
 
+def test_a_wrong_code_shows_as_code_error(tmp_path):
+    print("adc_convert: steps 5 high against the taps give 5 LSB of code error")
+    convert_runs(tmp_path)
+    path = convert_bench.level_folder(tmp_path, 2) / "ctrl.log"
+    header, row = path.read_text().splitlines()
+    fields = row.split()
+    fields[10] = str(int(fields[10]) + 5)
+    path.write_text(header + "\n" + " ".join(fields) + "\n")
+    assert convert_bench.measure(tmp_path)["code_error_lsb"] == pytest.approx(5, abs=0.6)
+
+
 def test_unknown_code_fails(tmp_path):
-    convert_run(tmp_path)
-    text = (tmp_path / "ctrl.log").read_text().splitlines()
-    fields = text[3].split()
+    convert_runs(tmp_path)
+    path = convert_bench.level_folder(tmp_path, 3) / "ctrl.log"
+    header, row = path.read_text().splitlines()
+    fields = row.split()
     fields[1] = "x"
-    text[3] = " ".join(fields)
-    (tmp_path / "ctrl.log").write_text("\n".join(text) + "\n")
+    path.write_text(header + "\n" + " ".join(fields) + "\n")
     with pytest.raises(MeasurementError, match="unknown"):
         convert_bench.measure(tmp_path)
+
+
+def test_a_run_at_the_wrong_level_fails(tmp_path):
+    convert_runs(tmp_path)
+    place = convert_bench.level_folder(tmp_path, 1)
+    for name in ("adc_convert.raw", "ctrl.log", "ctrl_unknown.log"):
+        (place / name).unlink()
+    place.rmdir()
+    level_run(place, -0.2, ran_at=0.2)
+    with pytest.raises(MeasurementError, match="not -0.2 V"):
+        convert_bench.measure(tmp_path)
+
+
+def test_a_missing_level_fails(tmp_path):
+    convert_runs(tmp_path)
+    (convert_bench.level_folder(tmp_path, 4) / "adc_convert.raw").unlink()
+    with pytest.raises(Exception, match="adc_convert.raw"):
+        convert_bench.measure(tmp_path)
+
+
+def test_simulate_needs_the_sign_off_files(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasurementError, match="SIGNOFF_HEADER"):
+        convert_bench.simulate(tmp_path)
+
+
+def test_deck_sets_the_level_once(tmp_path):
+    print("adc_convert: the deck for +0.2 V carries that level and the local logic link")
+    text = convert_bench.deck(convert_bench.Path.cwd(), "h.spice", "c.spice", 0.2)
+    assert ".param level=0.2\n" in text
+    assert text.count(".param level=") == 1
+    assert "./cosim.vvp" in text and "$ROOT" not in text

@@ -5,15 +5,17 @@ import pytest
 
 from conftest import ring_taps, write_raw
 from measurement import phase, ring
+from measurement.waveform import MeasurementError
 
 STEP_TIME = 2e-12
 
 
-def bench_vectors(late_tap=None):
-    """A ring bench run: enable at 5 ns, inputs -0.4, 0 and +0.4 V for 80, 60 and 60 ns."""
-    time = np.arange(0, 200e-9, STEP_TIME)
-    vectors = {"time": time, "v(vdda)": np.full(time.size, 1.2), "v(enable)": np.where(time > 5e-9, 1.2, 0.0)}
-    level = np.interp(time, [0, 80e-9, 81e-9, 140e-9, 141e-9, 200e-9], [-0.4, -0.4, 0, 0, 0.4, 0.4])
+def bench_vectors(late_tap=None, levels=(-0.4, -0.4)):
+    """A ring bench run: enable at 5 ns, the input at levels[0] up to 36 ns and levels[1] from 37 ns."""
+    time = np.arange(0, 72e-9, STEP_TIME)
+    vectors = {"time": time, "v(vdda)": np.full(time.size, 1.2), "v(enable)": np.where(time > 5e-9, 1.2, 0.0),
+               "v(xcore.vrp)": np.full(time.size, 0.7), "v(xcore.vrn)": np.full(time.size, 0.8)}
+    level = np.interp(time, [0, 36e-9, 37e-9, 72e-9], [levels[0], levels[0], levels[1], levels[1]])
     vectors["v(srcp)"] = 0.25 + level / 2
     vectors["v(srcn)"] = 0.25 - level / 2
     for vco, period in (("p", 1.5e-9), ("n", 1.7e-9)):
@@ -33,6 +35,16 @@ def test_ring_bench_prints_even_steps(tmp_path):
     assert figures["step_error_pct"] < 0.5
     assert figures["lock_ns"] < 5
     assert figures["ab_first_delay_error_steps"] < 0.05
+    assert figures["freq_p_m04_mhz"] == pytest.approx(1e3 / 1.5, rel=1e-3)
+    assert figures["freq_n_m04_mhz"] == pytest.approx(1e3 / 1.7, rel=1e-3)
+    assert figures["ring_supply_p_v"] == pytest.approx(0.7)
+
+
+def test_ring_bench_refuses_a_second_input(tmp_path):
+    print("ring bench: an input that moves during the run is refused")
+    write_raw(tmp_path / "ring.raw", bench_vectors(levels=(-0.4, 0.4)))
+    with pytest.raises(MeasurementError, match="one DC input"):
+        ring.measure(tmp_path)
 
 
 def test_ring_bench_finds_a_late_tap_on_the_second_vco(tmp_path):

@@ -32,11 +32,18 @@ def test_span_takes_the_smaller_side_in_either_order():
 
 
 def test_offset_keeps_its_sign():
-    inputs = np.array([-0.4, 0.0, 0.4])
-    assert offset_share(inputs, np.array([-395e6, 8e6, 405e6])) == pytest.approx(1.0)
-    assert offset_share(inputs, np.array([-405e6, -8e6, 395e6])) == pytest.approx(-1.0)
+    print("offset: 8 MHz at 0 V against 400 MHz from 0 V to +0.4 V is 1% of full scale")
+    inputs = np.array([0.4, 0.0])
+    assert offset_share(inputs, np.array([408e6, 8e6])) == pytest.approx(1.0)
+    assert offset_share(inputs, np.array([392e6, -8e6])) == pytest.approx(-1.0)
+    assert offset_share(np.array([-0.4, 0.0, 0.4]), np.array([-392e6, 8e6, 408e6])) == pytest.approx(1.0)
+
+
+def test_offset_needs_zero_and_a_top_input():
     with pytest.raises(MeasurementError):
-        offset_share(np.array([-0.4, 0.1, 0.4]), np.array([-1.0, 0.0, 1.0]))
+        offset_share(np.array([0.1, 0.4]), np.array([0.0, 1.0]))
+    with pytest.raises(MeasurementError):
+        offset_share(np.array([-0.4, 0.0]), np.array([-1.0, 0.0]))
 
 
 def test_flat_or_short_transfer_fails():

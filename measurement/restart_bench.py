@@ -1,0 +1,42 @@
+# adc_restart measurement
+
+import numpy as np
+
+from . import report, windows
+from .waveform import MeasurementError, crossings
+
+
+def measure(folder):
+    run = windows.Run(folder, "adc_restart.raw")
+    enable = run.plot["v(enable)"]
+    rises = crossings(run.plot.time, enable, run.level, "rise")
+    falls = crossings(run.plot.time, enable, run.level, "fall")
+    if rises.size != 2 or falls.size != 1:
+        raise MeasurementError(f"expected enable to rise, drop once and rise again, found {rises.size} rises and {falls.size} falls")
+    dropped, restarted = falls[0], rises[1]
+
+    # the windows after the restart
+    after = []
+    for row, error in zip(run.rows, run.errors):
+        opened, _ = windows.window_bounds(run.rises, row["time_ps"] * 1e-12)
+        if opened < dropped < row["time_ps"] * 1e-12:
+            raise MeasurementError(f"a window reported at {row['time_ps']} ps spans the enable drop")
+        if opened > restarted:
+            after.append((row, error))
+    if not after:
+        raise MeasurementError("no complete window after the restart")
+    row, error = after[0]
+    if row["code"] is None:
+        raise MeasurementError("the first window after the restart has an unknown code")
+
+    return {
+        "code_error_lsb": float(error),
+        "unknown_cycles": windows.unknown_cycles(folder / "ctrl_unknown.log"),
+        "code": row["code"],
+        "first_window_ns": (windows.window_bounds(run.rises, row["time_ps"] * 1e-12)[0] - restarted) * 1e9,
+        "windows_before_drop": int(np.sum([row["time_ps"] * 1e-12 < dropped for row in run.rows])),
+    }
+
+
+if __name__ == "__main__":
+    report.main(measure)

@@ -70,7 +70,7 @@ The analog power of 1.54 mW at typical covers vdda and the `ibias` pin; the kit 
 
 | Pin | Direction | Description |
 |---|---|---|
-| `vdda`, `vddd`, `vss` | supply | analog and logic supplies, each 1.08 to 1.32 V; common ground |
+| `vdda`, `vddd`, `vss` | supply | analog and logic supplies from one 1.08 to 1.32 V rail, routed apart, with `vddd` within 50 mV of `vdda`; common ground |
 | `vinp`, `vinn` | analog in | 0.25 V common mode, -0.4 to +0.4 V differential, through 1 kOhm |
 | `ibias` | analog in | 20 uA into the IP, opened by a series switch in power-down |
 | `clk` | logic in | conversion clock, 100 MHz; one window is 20 cycles |
