@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup logic sim test pytest signoff clean
+.PHONY: all setup logic layout sim test pytest signoff clean
 
 all: logic
 
@@ -29,6 +29,12 @@ $(BUILD)/tisel_ctrl_synth.json: rtl/tisel_ctrl.sv
 	@mkdir -p $(BUILD)
 	yosys -q -p "read_slang rtl/tisel_ctrl.sv; synth -top tisel_ctrl; check -assert; write_json $@" > $(BUILD)/tisel_ctrl_synth.log
 
+# draw the ring core with the kit's PCells
+layout: $(BUILD)/gds/tisel_rings.gds
+
+$(BUILD)/gds/tisel_rings.gds: layout/tisel_rings.py cells/tisel_rings.sp
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/tisel_rings.py
+
 # convert five DC inputs on the whole IP at typical and print the codes
 sim: setup logic
 	signoff sim $(CONFIG) adc_convert --corner typical | grep -E "code_|reversals|code_error|typical:"
@@ -36,8 +42,9 @@ sim: setup logic
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup logic
+signoff: setup logic layout
 	signoff run $(CONFIG)
+	signoff run signoff/tisel_rings.toml
 
 test: pytest signoff
 

@@ -9,7 +9,6 @@ xd1 d1 en vdda vss tisel_rings_inv
 xd2 d2 d1 vdda vss tisel_rings_inv
 xd3 d3 d2 vdda vss tisel_rings_inv
 xd4 delayed d3 vdda vss tisel_rings_inv
-cw_delayed delayed vss 2f
 
 * gate the supply clamps
 * The clamp gate is the nor of en and the delayed edge, so at power-down the
@@ -18,7 +17,6 @@ xcn1 clamp en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xcn2 clamp delayed vss vss sg13_lv_nmos w=0.3u l=0.13u
 xcp1 clampm en vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xcp2 clamp delayed clampm vdda sg13_lv_pmos w=0.6u l=0.13u
-cw_clamp clamp vss 2f
 
 * place both oscillators
 xvp vdda vss tail_p en enb clamp ap0 ap1 ap2 ap3 ap4 bp0 bp1 bp2 bp3 bp4 vrp tisel_rings_vco
@@ -76,9 +74,6 @@ xdetect_p sense vr hold vdda sg13_lv_pmos w=0.15u l=1u $ weak, so the trip sits 
 xdetect_n sense vr vss vss sg13_lv_nmos w=0.3u l=0.13u
 xseed_p seed sense vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ sharp seed edge
 xseed_n seed sense vss vss sg13_lv_nmos w=0.15u l=0.13u
-cw_sense sense vss 0.5f
-cw_hold hold vss 0.2f
-cw_seed seed vss 1f
 
 * seed the start
 * Every node carries the same minimum nmos gate capacitor, gate as the plate,
@@ -95,17 +90,6 @@ xsb2 b2 vdda b2 vss sg13_lv_nmos w=0.15u l=0.13u
 xsb3 b3 vdda b3 vss sg13_lv_nmos w=0.15u l=0.13u
 xsb4 b4 vdda b4 vss sg13_lv_nmos w=0.15u l=0.13u
 
-* add ring wiring
-cw_a0 a0 vss 1.5f
-cw_a1 a1 vss 1.5f
-cw_a2 a2 vss 1.5f
-cw_a3 a3 vss 1.5f
-cw_a4 a4 vss 1.5f
-cw_b0 b0 vss 1.5f
-cw_b1 b1 vss 1.5f
-cw_b2 b2 vss 1.5f
-cw_b3 b3 vss 1.5f
-cw_b4 b4 vss 1.5f
 .ends tisel_rings_vco
 
 * The pmos wells sit on the ring supply, so no back bias raises the threshold

@@ -1,0 +1,705 @@
+# tisel ring core layout
+
+import os
+import sys
+from collections import defaultdict
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, 'cells', 'tisel_rings.sp')
+GDS = os.path.join(ROOT, 'build', 'gds', 'tisel_rings.gds')
+
+# load the kit's PCells
+KIT_PYTHON = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout', 'python')
+sys.path += [KIT_PYTHON, os.path.join(KIT_PYTHON, 'pycell4klayout-api', 'source', 'python')]
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers library SG13_dev)
+
+LAYERS = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), nwell=(31, 0),
+              m1=(8, 0), via1=(19, 0), m2=(10, 0), via2=(29, 0), m3=(30, 0), via3=(49, 0), m4=(50, 0))
+TEXT = dict(m1=(8, 25), m2=(10, 25), m3=(30, 25), m4=(50, 25))
+
+GRID = 0.005
+PITCH = 0.42        # Metal2 track pitch in channels and the bus
+COLUMN = 1.3        # device column pitch
+NWELL_GAP = 1.8     # NW.b1, n-wells on different nets
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# read the schematic
+def read_subcircuits(path):
+    subcircuits, current = {}, None
+    lines = []
+    for raw in open(path):
+        line = raw.split('$')[0].strip()
+        if line.startswith('+') and lines:
+            lines[-1] += ' ' + line[1:]
+        elif line and not line.startswith('*'):
+            lines.append(line)
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == '.subckt':
+            current = subcircuits[words[1]] = dict(ports=words[2:], elements=[])
+        elif words[0] == '.ends':
+            current = None
+        elif current is not None:
+            nets = [w for w in words[1:] if '=' not in w]
+            params = dict(w.split('=') for w in words[1:] if '=' in w)
+            current['elements'].append(dict(name=words[0], nets=nets[:-1], model=nets[-1], **params))
+    return subcircuits
+
+
+SUBCIRCUITS = read_subcircuits(SCHEMATIC)
+
+
+def size(subcircuit, name):
+    e = next(e for e in SUBCIRCUITS[subcircuit]['elements'] if e['name'] == name)
+    return e['w'], e['l']
+
+
+# set up the layout
+layout = db.Layout()
+layout.technology_name = 'sg13g2'
+layout.dbu = 0.001
+LAYER = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+LAYER.update({'text_' + name: layout.layer(*spec) for name, spec in TEXT.items()})
+PCELLS = {}
+
+
+def pcell(kind, w, l, ng=1):
+    key = (kind, w, l, ng)
+    if key not in PCELLS:
+        cell = layout.create_cell(kind, 'SG13_dev', dict(w=w, l=l, ng=str(ng)))
+        shapes = {}
+        for name in ('activ', 'poly', 'm1'):
+            region = db.Region(cell.begin_shapes_rec(LAYER[name])).merged()
+            shapes[name] = sorted((p.bbox().to_dtype(layout.dbu) for p in region.each()),
+                                  key=lambda b: b.left)
+        PCELLS[key] = (cell, shapes)
+    return PCELLS[key]
+
+
+class Mos:
+    """A kit transistor placed with the left edge of its first gate at x."""
+
+    def __init__(self, sheet, kind, w, l, x, edge, up, ng=1):
+        cell, shapes = pcell(kind, w, l, ng)
+        activ = shapes['activ'][0]
+        dx = snap(x - shapes['poly'][0].left)
+        dy = snap(edge - (activ.bottom if up else activ.top))
+        sheet.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
+        self.activ = activ.moved(dx, dy)
+        self.gates = [p.moved(dx, dy) for p in shapes['poly']]
+        self.straps = [m.moved(dx, dy) for m in shapes['m1']]
+
+
+class Sheet:
+    """One layout cell, with the drawn length of each net's wires above Metal1."""
+
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.wire = defaultdict(float)
+
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(LAYER[layer]).insert(db.DBox(x1, y1, x2, y2))
+        if net and layer in ('m2', 'm3', 'm4'):
+            self.wire[net] += max(x2 - x1, y2 - y1)
+
+    def square(self, layer, x, y, side):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def via1(self, x, y):
+        self.square('via1', x, y, 0.19)
+
+    def via2(self, x, y):
+        self.square('via2', x, y, 0.19)
+
+    def via3(self, x, y):
+        self.square('via3', x, y, 0.19)
+
+    def stack(self, x, y, top=2):
+        self.via1(x, y)
+        for level in range(2, top + 1):
+            self.square('m%d' % level, x, y, 0.4)
+            getattr(self, 'via%d' % level)(x, y)
+
+    def label(self, layer, net, x, y):
+        self.cell.shapes(LAYER['text_' + layer]).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
+
+    def place(self, child, x, y, mirror=False):
+        trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), trans))
+
+
+class Channel:
+    """Horizontal tracks, one per net, with the points that join them."""
+
+    def __init__(self, y0, nets, pitch=PITCH):
+        self.y = {net: snap(y0 + pitch * i) for i, net in enumerate(nets) if net}
+        self.points = defaultdict(list)
+
+    def join(self, net, x):
+        self.points[net].append(x)
+        return self.y[net]
+
+    def span(self, net):
+        return min(self.points[net]) - 0.15, max(self.points[net]) + 0.15
+
+    def draw(self, sheet, nets=None, layer='m2'):
+        for net in nets or self.points:
+            lo, hi = self.span(net)
+            sheet.box(layer, lo, self.y[net] - 0.1, hi, self.y[net] + 0.1, net)
+
+
+def tap_rail(sheet, x1, x2, y, p_type):
+    """A substrate or well tie under a Metal1 rail."""
+    sheet.box('activ', x1, y - 0.15, x2, y + 0.15)
+    sheet.box('m1', x1, y - 0.15, x2, y + 0.15)
+    if p_type:
+        sheet.box('psd', x1 - 0.03, y - 0.18, x2 + 0.03, y + 0.18)
+    count = int((x2 - x1 - 0.3) / 0.36) + 1
+    start = (x1 + x2) / 2 - 0.36 * (count - 1) / 2
+    for i in range(count):
+        sheet.square('cont', start + 0.36 * i, y, 0.16)
+
+
+def gate_pad(sheet, x, y, gate):
+    """Poly contact with a Via1 landing at (x, y), joined to the gate poly."""
+    sheet.box('poly', min(x - 0.15, gate.left), y - 0.15, max(x + 0.15, gate.right), y + 0.15)
+    sheet.square('cont', x, y, 0.16)
+    sheet.box('m1', x - 0.12, y - 0.19, x + 0.12, y + 0.19)
+    sheet.via1(x, y)
+
+
+def tie_gate(sheet, mos, rail_y, up):
+    """Tie a dummy's gate to the rail between its source and drain straps."""
+    edge = mos.activ.top if up else mos.activ.bottom
+    sign = 1 if up else -1
+    gate = mos.gates[0]
+    centre = gate.center().x
+    y = edge + sign * 0.23
+    sheet.box('poly', gate.left, edge, gate.right, y + sign * 0.15)
+    sheet.box('poly', centre - 0.15, y - 0.15, centre + 0.15, y + 0.15)
+    sheet.square('cont', centre, y, 0.16)
+    left, right = mos.straps[0], mos.straps[-1]
+    sheet.box('m1', left.left, edge, right.right, rail_y)
+
+
+def column(sheet, x, nmos, pmos, rows, channel):
+    """A logic column: an nmos below the channel and a pmos above it, either may be absent.
+
+    Each device is (w, l, left net, gate net, right net). A terminal on its row's
+    rail is strapped to the rail, any other one to its channel track.
+    """
+    halves = []
+    if nmos:
+        halves.append((Mos(sheet, 'nmos', nmos[0], nmos[1], x, rows['ntop'], up=False), nmos, rows['nrail'], rows['nrail_y'], True))
+    if pmos:
+        halves.append((Mos(sheet, 'pmos', pmos[0], pmos[1], x, rows['pbot'], up=True), pmos, rows['prail'], rows['prail_y'], False))
+
+    # strap terminals to rails or tracks
+    inward = defaultdict(list)
+    for mos, spec, rail, rail_y, lower in halves:
+        for side, strap, net in (('left', mos.straps[0], spec[2]), ('right', mos.straps[-1], spec[4])):
+            if net == rail:
+                sheet.box('m1', strap.left, strap.center().y, strap.right, rail_y)
+            else:
+                inward[side].append((net, strap, lower))
+    edges = defaultdict(list)
+    for side, straps in inward.items():
+        if len(straps) == 2 and straps[0][0] == straps[1][0]:
+            net = straps[0][0]
+            left, right = min(s.left for _, s, _ in straps), max(s.right for _, s, _ in straps)
+            centre, half = (left + right) / 2, max(0.115, (right - left) / 2)
+            pieces = [(net, centre, half, halves[0][0].activ.top - 0.1, halves[1][0].activ.bottom + 0.1)]
+        else:
+            pieces = []
+            for net, strap, lower in straps:
+                y = channel.y[net]
+                ends = (strap.top - 0.1, y + 0.145) if lower else (strap.bottom + 0.1, y - 0.145)
+                pieces.append((net, strap.center().x, 0.115) + ends)
+        for net, centre, half, y1, y2 in pieces:
+            sheet.box('m1', centre - half, y1, centre + half, y2)
+            sheet.via1(centre, channel.join(net, centre))
+            edges[side].append((min(y1, y2), max(y1, y2), centre - half, centre + half))
+
+    # join the gates and contact them
+    gate_nets = {spec[3] for _, spec, _, _, _ in halves}
+    net = gate_nets.pop()
+    if not gate_nets and net in channel.y:
+        y = channel.y[net]
+        gates = [mos.gates[0] for mos, _, _, _, _ in halves]
+        bottom = gates[0].top - 0.01 if nmos else y
+        top = gates[-1].bottom + 0.01 if pmos else y
+        bar = db.DBox(max(g.left for g in gates), bottom, min(g.right for g in gates), top)
+        sheet.box('poly', bar.left, bar.bottom, bar.right, bar.top)
+        blocked = [e for e in edges['right'] if e[0] < y + 0.4 and e[1] > y - 0.4]
+        if blocked:
+            pad_x = min(e[2] for e in blocked) - 0.3
+        else:
+            pad_x = max([e[3] + 0.3 for e in edges['left']] + [bar.left])
+        gate_pad(sheet, pad_x, y, bar)
+        channel.join(net, pad_x)
+    else:
+        for mos, spec, rail, rail_y, lower in halves:
+            assert spec[3] == rail, 'a gate that is neither shared nor on the rail'
+            tie_gate(sheet, mos, rail_y, up=not lower)
+
+
+def terminals(e):
+    return {e['nets'][0], e['nets'][2]}
+
+
+def logic_columns(devices):
+    """Pair nmos and pmos devices on one gate into columns, in schematic order."""
+    columns = []
+    for gate in dict.fromkeys(e['nets'][1] for e in devices):
+        nmos = [e for e in devices if e['nets'][1] == gate and e['model'] == 'sg13_lv_nmos']
+        pmos = [e for e in devices if e['nets'][1] == gate and e['model'] == 'sg13_lv_pmos']
+        while nmos or pmos:
+            n = nmos.pop(0) if nmos else None
+            p = next((e for e in pmos if n and terminals(e) & terminals(n)), pmos[0] if pmos else None)
+            if p:
+                pmos.remove(p)
+            shared = terminals(n) & terminals(p) if n and p else set()
+            columns.append((orient(n, shared), orient(p, shared)))
+    return columns
+
+
+def orient(e, shared):
+    """(w, l, left, gate, right) with a net shared across the column, or else the rail, placed right."""
+    if e is None:
+        return None
+    drain, gate, source = e['nets'][:3]
+    rail = 'vss' if e['model'] == 'sg13_lv_nmos' else 'vdda'
+    right = drain if drain in shared or source == rail else source
+    left = source if right == drain else drain
+    return (e['w'], e['l'], left, gate, right)
+
+
+def device_height(e):
+    return pcell('nmos' if e['model'] == 'sg13_lv_nmos' else 'pmos', e['w'], e['l'])[1]['activ'][0].height()
+
+
+def draw_logic(name, devices, tracks, outside):
+    """Rows of logic on vdda with a channel between them, centred on y = 0."""
+    sheet = Sheet(name)
+    channel = Channel(-PITCH * (len(tracks) - 1) / 2, tracks)
+    ntop = snap(min(channel.y.values()) - 0.6)
+    pbot = snap(max(channel.y.values()) + 0.6)
+    height_n = max(device_height(e) for e in devices if e['model'] == 'sg13_lv_nmos')
+    height_p = max(device_height(e) for e in devices if e['model'] == 'sg13_lv_pmos')
+    vss_y = snap(ntop - height_n - 0.9)
+    vdda_y = snap(pbot + height_p + 0.9)
+    rows = dict(ntop=ntop, pbot=pbot, nrail='vss', nrail_y=vss_y, prail='vdda', prail_y=vdda_y)
+    dummy = (('0.3u', '0.13u', 'vss', 'vss', 'vss'), ('0.3u', '0.13u', 'vdda', 'vdda', 'vdda'))
+    columns = [dummy] + logic_columns(devices) + [dummy]
+    x = 1.0
+    for n, p in columns:
+        column(sheet, x, n, p, rows, channel)
+        widths = [pcell(kind, d[0], d[1])[1]['activ'][0].width() for kind, d in (('nmos', n), ('pmos', p)) if d]
+        x += max(COLUMN, max(widths) + 0.6)
+    right = x - COLUMN + 1.0
+    tap_rail(sheet, 0.3, right, vss_y, p_type=True)
+    tap_rail(sheet, 0.3, right, vdda_y, p_type=False)
+    sheet.box('psd', 0.5, pbot - 0.3, right - 0.1, pbot + height_p + 0.3)
+    sheet.box('nwell', 0.06, pbot - 0.31, right + 0.25, vdda_y + 0.4)
+    channel.draw(sheet, [net for net in channel.points if net not in outside])
+    return sheet, dict(channel=channel, right=right, vss_y=vss_y, vdda_y=vdda_y)
+
+
+def flatten(subcircuit):
+    """The MOS devices of a subcircuit, with its inverter instances opened."""
+    found = []
+    for e in SUBCIRCUITS[subcircuit]['elements']:
+        if e['model'] in ('sg13_lv_nmos', 'sg13_lv_pmos'):
+            found.append(e)
+        elif e['model'] == 'tisel_rings_inv':
+            inverter = SUBCIRCUITS['tisel_rings_inv']
+            ports = dict(zip(inverter['ports'], e['nets']))
+            for inner in inverter['elements']:
+                found.append(dict(inner, name=e['name'] + '.' + inner['name'],
+                                  nets=[ports.get(n, n) for n in inner['nets']]))
+    return found
+
+
+# read the ring sizes from the schematic
+STAGE_N = size('tisel_rings_stage', 'xn')
+STAGE_P = size('tisel_rings_stage', 'xp')
+LATCH_N = size('tisel_rings_latch', 'xn1')
+LATCH_P = size('tisel_rings_latch', 'xp1')
+VCO_PORTS = SUBCIRCUITS['tisel_rings_vco']['ports']
+RAIL_NETS = {'vss', 'vr', 'vdda', 'tail'}
+
+# Stages k of both rings share a slice, and the slices run in this order so that
+# no ring wire spans more than two slices.
+SLICE_ORDER = [0, 4, 1, 3, 2]
+NODES = ['a%d' % k for k in range(5)] + ['b%d' % k for k in range(5)]
+
+# split the VCO's own devices into cut switch, start row and start detector
+VCO_DEVICES = flatten('tisel_rings_vco')
+CUT = next(e for e in VCO_DEVICES if e['nets'][3] == 'tail')
+START = []
+for e in VCO_DEVICES:
+    drain, gate, source, body = e['nets']
+    net = drain if drain in NODES + ['vr'] else source
+    if e['model'] == 'sg13_lv_nmos' and net in NODES + ['vr']:
+        START.append(dict(name=e['name'], w=e['w'], l=e['l'], net=net, gate=gate,
+                          outer=source if net == drain else drain))
+DETECTOR = [e for e in VCO_DEVICES if e is not CUT and e['name'] not in {d['name'] for d in START}]
+START_HEIGHT = max(pcell('nmos', d['w'], d['l'])[1]['activ'][0].height() for d in START)
+
+# Channel order of the logic blocks; a column's inward straps and gate contact
+# must not meet, so some nets keep a free track between them.
+CONTROL_TRACKS = ['en', 'd1', 'd2', 'd3', 'delayed', 'clamp', None, 'clampm']
+DETECTOR_TRACKS = ['en', 'vr', 'seed', 'sense', None, 'hold']
+
+# Ring node tracks, in slots counted from the gap between the rows (negative below it).
+# The order keeps the two stubs of a column on opposite sides where the ring
+# allows it, and keeps tracks that overlap apart; it came from a search that
+# weighed Magic's sidewall coupling against stub length.
+TRACK_SLOTS = dict(a1=-5, b0=-4, b2=-3, a4=-2, a3=-1, a2=1, b4=2, b3=3, a0=4, b1=5)
+TRACK_PITCH = 0.5
+
+
+def ring_column(sheet, x, nmos, pmos, rows, tracks):
+    """A ring inverter whose output strap and gate contact meet in the gap between the rows."""
+    lower = Mos(sheet, 'nmos', nmos[0], nmos[1], x, rows['ntop'], up=False)
+    upper = Mos(sheet, 'pmos', pmos[0], pmos[1], x, rows['pbot'], up=True)
+    for mos, spec, rail_y in ((lower, nmos, rows['nrail_y']), (upper, pmos, rows['prail_y'])):
+        for strap, net in ((mos.straps[0], spec[2]), (mos.straps[-1], spec[4])):
+            if net in RAIL_NETS:
+                sheet.box('m1', strap.left, strap.center().y, strap.right, rail_y)
+    if nmos[3] in RAIL_NETS:
+        tie_gate(sheet, lower, rows['nrail_y'], up=False)
+        tie_gate(sheet, upper, rows['prail_y'], up=True)
+        return
+    assert nmos[3:] == pmos[3:], 'a ring column is one inverter'
+
+    # join the drains across the gap
+    drains = (lower.straps[-1], upper.straps[-1])
+    left, right = min(d.left for d in drains), max(d.right for d in drains)
+    centre, half = (left + right) / 2, max(0.115, (right - left) / 2)
+    sheet.box('m1', centre - half, lower.activ.top - 0.1, centre + half, upper.activ.bottom + 0.1)
+
+    # join the gates and contact them beside the drain strap
+    n_gate, p_gate = lower.gates[0], upper.gates[0]
+    bar = db.DBox(max(n_gate.left, p_gate.left), n_gate.top - 0.01, min(n_gate.right, p_gate.right), p_gate.bottom + 0.01)
+    sheet.box('poly', bar.left, bar.bottom, bar.right, bar.top)
+    pad_x = centre - half - 0.31
+    gate_pad(sheet, pad_x, rows['gap'], bar)
+    sheet.via1(centre, rows['gap'])
+
+    # take both pins to their tracks
+    for net, pin_x in ((nmos[4], centre), (nmos[3], pad_x)):
+        y = tracks.join(net, pin_x)
+        sheet.box('m2', pin_x - 0.1, min(y, rows['gap']) - 0.145, pin_x + 0.1, max(y, rows['gap']) + 0.145, net)
+        sheet.via2(pin_x, y)
+
+
+def start_group(sheet, x, devices, rail_y, bus):
+    """Devices on one net side by side, their inner terminals joined under a Via1 at x."""
+    assert len(devices) <= 2, 'at most two start devices on one net'
+    bottom = rail_y - 0.5 - START_HEIGHT
+    gate_x = [x - 0.665, x + 0.535] if len(devices) == 2 else [x - 0.665]
+    inners = []
+    for i, (gx, spec) in enumerate(zip(gate_x, devices)):
+        mos = Mos(sheet, 'nmos', spec['w'], spec['l'], gx, bottom, up=True)
+        inner, outer = (mos.straps[-1], mos.straps[0]) if i == 0 else (mos.straps[0], mos.straps[-1])
+        if spec['outer'] == 'vss':
+            sheet.box('m1', outer.left, outer.center().y, outer.right, rail_y)
+        else:
+            loop = bottom - 0.3
+            sheet.box('m1', outer.left, loop, outer.right, outer.top)
+            sheet.box('m1', inner.left, loop, inner.right, inner.top)
+            sheet.box('m1', min(inner.left, outer.left), loop, max(inner.right, outer.right), loop + 0.16)
+        gate = mos.gates[0]
+        y = bus.join(spec['gate'], gate.center().x)
+        sheet.box('poly', gate.left, y, gate.right, gate.bottom + 0.01)
+        gate_pad(sheet, gate.center().x, y, gate)
+        inners.append(inner)
+    y = bottom + 0.15
+    sheet.box('m1', min([s.left for s in inners] + [x - 0.115]), y - 0.15,
+              max([s.right for s in inners] + [x + 0.115]), y + 0.15)
+    sheet.stack(x, y, top=3)
+    return y
+
+
+def dummy_start(sheet, x, rail_y, bus):
+    mos = Mos(sheet, 'nmos', '0.15u', '0.13u', x, rail_y - 0.5 - START_HEIGHT, up=True)
+    for strap in (mos.straps[0], mos.straps[-1]):
+        sheet.box('m1', strap.left, strap.center().y, strap.right, rail_y)
+    gate = mos.gates[0]
+    y = bus.join('vss', gate.center().x)
+    sheet.box('poly', gate.left, y, gate.right, gate.bottom + 0.01)
+    gate_pad(sheet, gate.center().x, y, gate)
+
+
+def choose_lanes(centres, lanes, first):
+    """Give each net, in order of its span's centre, its own lane at least two lanes apart."""
+    nets = sorted(centres, key=centres.get)
+    best = {(-1, first - 2): (0.0, [])}
+    for net in nets:
+        step = {}
+        for (_, last), (cost, picked) in best.items():
+            for lane in range(last + 2, len(lanes)):
+                total = cost + abs(lanes[lane] - centres[net])
+                if (net, lane) not in step or total < step[(net, lane)][0]:
+                    step[(net, lane)] = (total, picked + [lane])
+        best = step
+    picked = min(best.values())[1]
+    return dict(zip(nets, picked))
+
+
+def draw_vco():
+    """One VCO, with the shield side at y = 0 and its taps leaving at the top edge."""
+    sheet = Sheet('tisel_rings_vco')
+    detector_nets = {'en', 'vdda'} if DETECTOR else set()
+    bus_nets = sorted({d['gate'] for d in START} | {'vss', CUT['nets'][1]} | detector_nets)
+    bus = Channel(0.5, bus_nets)
+
+    # stack the rows
+    start_bottom = max(bus.y.values()) + 0.8
+    vss_y = snap(start_bottom + START_HEIGHT + 0.5)
+    ntop = snap(vss_y + 0.9 + max(float(STAGE_N[0][:-1]), 0.3))
+    gap = snap(ntop + 0.45)
+    pbot = snap(ntop + 0.9)
+    ptop = pbot + float(STAGE_P[0][:-1])
+    vr_y = snap(ptop + 0.9)
+    rows = dict(ntop=ntop, pbot=pbot, gap=gap, nrail='vss', nrail_y=vss_y, prail='vr', prail_y=vr_y)
+    tracks = Channel(0, [])
+    for net, slot in TRACK_SLOTS.items():
+        tracks.y[net] = snap(gap + (0.45 + TRACK_PITCH * (abs(slot) - 1)) * (1 if slot > 0 else -1))
+
+    # place the slices between dummy columns
+    x0 = 3.0
+    dummy = ((STAGE_N + ('vss', 'vss', 'vss')), (STAGE_P + ('vr', 'vr', 'vr')))
+    columns = [dummy]
+    for k in SLICE_ORDER:
+        a, b = 'a%d' % k, 'b%d' % k
+        a_in, b_in = 'a%d' % ((k - 1) % 5), 'b%d' % ((k - 1) % 5)
+        columns += [
+            ((STAGE_N + ('vss', a_in, a)), (STAGE_P + ('vr', a_in, a))),
+            ((LATCH_N + ('vss', b, a)), (LATCH_P + ('vr', b, a))),
+            ((LATCH_N + ('vss', a, b)), (LATCH_P + ('vr', a, b))),
+            ((STAGE_N + ('vss', b_in, b)), (STAGE_P + ('vr', b_in, b))),
+        ]
+    columns.append(dummy)
+    for i, (n, p) in enumerate(columns):
+        ring_column(sheet, x0 + COLUMN * i, n, p, rows, tracks)
+    ring_left = x0 - 0.5
+    ring_right = x0 + COLUMN * (len(columns) - 1) + 1.0
+
+    # place start groups in the free Metal2 lanes between columns
+    groups = defaultdict(list)
+    for d in START:
+        groups[d['net']].append(d)
+    lanes = [x0 + COLUMN * i + 0.79 for i in range(len(columns))]
+    supplies = [net for net in groups if net not in tracks.y]
+    slots = {net: lanes[2 * i] for i, net in enumerate(supplies)}
+    centres = {net: sum(tracks.span(net)) / 2 for net in groups if net in tracks.y}
+    slots.update({net: lanes[lane] for net, lane in choose_lanes(centres, lanes, 2 * len(supplies)).items()})
+    start_left = min(slots.values()) - 1.035
+    start_right = max(slots.values()) + 1.035
+    dummy_start(sheet, start_left - 0.33 - 0.5, vss_y, bus)
+    dummy_start(sheet, start_right + 0.33 + 0.37, vss_y, bus)
+    stack_y = {net: start_group(sheet, slots[net], groups[net], vss_y, bus) for net in groups}
+
+    # draw the rails and wells of the ring rows
+    right = max(ring_right, start_right + 1.5)
+    tap_rail(sheet, 0.1, right, vss_y, p_type=True)
+    tap_rail(sheet, ring_left, ring_right, vr_y, p_type=False)
+    sheet.box('psd', ring_left + 0.1, pbot - 0.3, ring_right - 0.1, ptop + 0.3)
+    well_right = ring_right + 0.25
+    sheet.box('nwell', ring_left - 0.25, pbot - 0.31, well_right, vr_y + 0.4)
+
+    # cut the tail at the right end, in a well of its own
+    fingers = int(CUT.get('ng', 1))
+    cut_x = well_right + NWELL_GAP + 0.31 + 0.34
+    cut_height = pcell('pmos', CUT['w'], CUT['l'], fingers)[1]['activ'][0].height()
+    cut = Mos(sheet, 'pmos', CUT['w'], CUT['l'], cut_x, vr_y - cut_height / 2, up=True, ng=fingers)
+    tail_y = snap(cut.activ.top + 0.55)
+    tap_rail(sheet, cut.activ.left, cut.activ.right, tail_y, p_type=False)
+    for i, strap in enumerate(cut.straps):
+        if i % 2 == 0:
+            sheet.box('m1', strap.left, strap.center().y, strap.right, tail_y)
+        else:
+            sheet.box('m1', strap.center().x - 0.125, vr_y - 0.15, strap.center().x + 0.125, vr_y + 0.15)
+            sheet.via1(strap.center().x, vr_y)
+    join_x = well_right + 0.6
+    sheet.box('m1', ring_right - 0.1, vr_y - 0.15, join_x + 0.2, vr_y + 0.15)
+    sheet.via1(join_x, vr_y)
+    sheet.box('m2', join_x - 0.15, vr_y - 0.2, cut.straps[-2].right + 0.1, vr_y + 0.2)
+    gate_y = cut.activ.bottom - 0.35
+    sheet.box('poly', cut.gates[0].left, gate_y - 0.15, cut.gates[-1].right, cut.gates[0].bottom + 0.01)
+    sheet.box('m1', cut.gates[0].left, gate_y - 0.15, cut.gates[-1].right, gate_y + 0.15)
+    for gate in cut.gates[::2]:
+        sheet.square('cont', gate.right + 0.02, gate_y, 0.16)
+    gate_x = cut.activ.center().x
+    sheet.stack(gate_x, gate_y)
+    y = bus.join(CUT['nets'][1], gate_x)
+    sheet.box('m3', gate_x - 0.1, y - 0.15, gate_x + 0.1, gate_y + 0.15)
+    sheet.via2(gate_x, y)
+    sheet.box('nwell', cut.activ.left - 0.31, cut.activ.bottom - 0.31, cut.activ.right + 0.31, tail_y + 0.4)
+    width = cut.activ.right + 0.6
+
+    # place the start detector beyond the cut switch, on the vss rail
+    if DETECTOR:
+        outside = ['en', 'seed', 'vr']
+        detector, info = draw_logic('tisel_rings_detector', DETECTOR, DETECTOR_TRACKS, outside)
+        det_x = snap(cut.activ.right + 0.31 + NWELL_GAP)
+        det_y = snap(vss_y - info['vss_y'])
+        sheet.place(detector, det_x, det_y)
+        sheet.box('m1', right - 0.1, vss_y - 0.15, det_x + 0.5, vss_y + 0.15)
+        risers = {net: det_x + info['right'] + 0.6 + 0.5 * i for i, net in enumerate(outside + ['vdda'])}
+        channel = info['channel']
+        for net in outside:
+            x, y = risers[net], det_y + channel.y[net]
+            lo, hi = channel.span(net)
+            sheet.box('m2', det_x + lo, y - 0.1, x + 0.15, y + 0.1)
+            sheet.via2(x, y)
+            end = vr_y if net == 'vr' else bus.join(net, x)
+            sheet.box('m3', x - 0.1, min(y, end) - 0.15, x + 0.1, max(y, end) + 0.15)
+            sheet.via2(x, end)
+        x, y = risers['vdda'], det_y + info['vdda_y']
+        sheet.box('m1', det_x + info['right'] - 0.2, y - 0.15, x + 0.2, y + 0.15)
+        sheet.stack(x, y)
+        end = bus.join('vdda', x)
+        sheet.box('m3', x - 0.1, end - 0.15, x + 0.1, y + 0.15)
+        sheet.via2(x, end)
+        sheet.box('m2', cut.straps[-2].right, vr_y - 0.2, risers['vr'] + 0.15, vr_y + 0.2)
+        width = risers['vdda'] + 0.6
+
+    # run each node from its start group to the top edge in Metal4
+    # Metal2 here would run beside the column stubs of other nodes, which cost
+    # up to 1 fF of coupling per node in Magic's extraction.
+    top = snap(max(vr_y + 1.0, tail_y + 0.6))
+    exits = {}
+    for net in NODES:
+        x = slots[net]
+        tracks.join(net, x)
+        sheet.box('m4', x - 0.1, stack_y[net] - 0.145, x + 0.1, top, net)
+        sheet.via3(x, tracks.y[net])
+        exits[net] = (x, top - 0.2)
+    tap = {net: top - stack_y[net] + 0.145 for net in NODES}
+
+    # draw the ring tracks no longer than their pins need
+    # Padding them to one length added 2.5 fF to every node in extraction and
+    # widened the spread between nodes, so only the tap exits are made equal.
+    tracks.draw(sheet, NODES, layer='m3')
+
+    # tie the clamp to the ring supply
+    for net in supplies:
+        x = slots[net]
+        rail = {'vr': vr_y}[net]
+        sheet.box('m4', x - 0.1, stack_y[net] - 0.145, x + 0.1, rail + 0.145)
+        sheet.stack(x, rail, top=3)
+
+    # join the vss rail to the bus
+    y = bus.join('vss', 0.3)
+    sheet.box('m1', 0.18, y - 0.2, 0.42, vss_y)
+    sheet.via1(0.3, y)
+
+    bus.draw(sheet)
+    for net in set(bus.y) & set(VCO_PORTS):
+        lo, hi = bus.span(net)
+        sheet.box('m2', 0, bus.y[net] - 0.1, lo + 0.01, bus.y[net] + 0.1)
+    pins = dict(vr=(ring_left + 0.5, vr_y, 'm1'), tail=(cut.activ.center().x, tail_y, 'm1'))
+    return sheet, dict(exits=exits, bus=bus.y, pins=pins, width=width, top=top,
+                       tap=tap, wire={net: sheet.wire[net] for net in NODES})
+
+
+def draw_top():
+    top = Sheet('tisel_rings')
+    print('drawing one VCO from %s' % os.path.relpath(SCHEMATIC, ROOT))
+    vco, vco_info = draw_vco()
+    print('drawing the control block and the top cell')
+    outside = ['en', 'clamp']
+    control, control_info = draw_logic('tisel_rings_control', flatten('tisel_rings'), CONTROL_TRACKS, outside)
+    ports = SUBCIRCUITS['tisel_rings']['elements']
+    instances = {e['name']: dict(zip(VCO_PORTS, e['nets'])) for e in ports if e['model'] == 'tisel_rings_vco'}
+
+    # place the control block, then the two VCOs mirrored about the shield
+    top.place(control, 0, 0)
+    channel = control_info['channel']
+    risers = {'vdda': control_info['right'] + 1.1}
+    x = risers['vdda'] + 0.8
+    for net in outside:
+        risers[net] = x
+        x += 0.5
+    shield_left = x
+    for net in ('vss', 'enb'):
+        risers[net] = x + 0.3
+        x += 0.5
+    vco_x = snap(x + 0.5)
+    offset = 2.4
+    top.place(vco, vco_x, offset)
+    top.place(vco, vco_x, -offset, mirror=True)
+    right = vco_x + vco_info['width']
+
+    # run the control nets and vdda into both buses
+    for net, x in risers.items():
+        bus_y = vco_info['bus'][net] + offset
+        top.box('m3', x - 0.1, -bus_y - 0.15, x + 0.1, bus_y + 0.15)
+        for y in (bus_y, -bus_y):
+            top.box('m2', x - 0.15, y - 0.1, vco_x + 0.01, y + 0.1)
+            top.via2(x, y)
+        if net in channel.y:
+            y = channel.y[net]
+            lo, hi = channel.span(net)
+            top.box('m2', min(lo, 0.2), y - 0.1, x + 0.15, y + 0.1)
+            top.via2(x, y)
+    y = control_info['vdda_y']
+    top.box('m1', control_info['right'] - 0.2, y - 0.15, risers['vdda'] + 0.2, y + 0.15)
+    top.stack(risers['vdda'], y)
+
+    # ground the shield between the VCOs, and the control block through it
+    half = offset - 0.35
+    y = control_info['vss_y']
+    top.box('m1', control_info['right'] - 0.2, y - 0.15, control_info['right'] + 0.6, y + 0.15)
+    top.box('m1', control_info['right'] + 0.3, y, control_info['right'] + 0.6, 0.4)
+    top.box('m1', control_info['right'] + 0.3, -0.4, right, 0.4)
+    tap_rail(top, shield_left + 0.3, right, 0, p_type=True)
+    top.box('m1', shield_left, -half, right, half)
+    top.box('m2', shield_left, -half, right, half)
+    top.box('m3', risers['enb'] + 0.4, -half, right, half)
+    for x in range(int(shield_left) + 1, int(right), 2):
+        for y in (-half + 0.3, half - 0.3):
+            top.via1(x, y)
+            if x > risers['enb'] + 0.8:
+                top.via2(x, y)
+    top.via2(risers['vss'], half - 0.3)
+
+    # label the ports
+    for name, nets in instances.items():
+        sign = -1 if name == 'xvn' else 1
+        for local, (x, y) in vco_info['exits'].items():
+            top.label('m4', nets[local], vco_x + x, sign * (offset + y))
+        for local, (x, y, layer) in vco_info['pins'].items():
+            top.label(layer, nets[local], vco_x + x, sign * (offset + y))
+    top.label('m2', 'en', 0.4, channel.y['en'])
+    top.label('m3', 'enb', risers['enb'], 0)
+    top.label('m1', 'vdda', 1.0, control_info['vdda_y'])
+    top.label('m2', 'vss', right - 1.0, 0)
+    return top, vco_info
+
+
+def main():
+    top, vco = draw_top()
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    layout.write(GDS)
+    print('wrote %s' % os.path.relpath(GDS, ROOT))
+    box = top.cell.dbbox()
+    print('cell %.2f x %.2f um, area %.0f um2' % (box.width(), box.height(), box.width() * box.height()))
+    print('tap wire, node to port: ' + ', '.join('%s %.2f' % item for item in sorted(vco['tap'].items())))
+    print('ring wire, all metal above Metal1: ' + ', '.join('%s %.2f' % item for item in sorted(vco['wire'].items())))
+
+
+if __name__ == '__main__':
+    main()
