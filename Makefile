@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup logic layout sim test pytest signoff clean
+.PHONY: all setup logic layout sim crossed test pytest signoff clean
 
 all: logic
 
@@ -38,6 +38,13 @@ $(BUILD)/gds/tisel_rings.gds: layout/tisel_rings.py cells/tisel_rings.sp
 # convert five DC inputs on the whole IP at typical and print the codes
 sim: setup logic
 	signoff sim $(CONFIG) adc_convert --corner typical | grep -E "code_|reversals|code_error|typical:"
+
+# run each block's bench once at the crossed corners, outside the sign-off
+CROSSED := slow_high_supply,fast_low_supply,fast_slow_passives,slow_fast_passives
+crossed: setup logic layout
+	-signoff sim corners/crossed.toml ring powerdown --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed/ring
+	-signoff sim corners/crossed.toml transfer --corner $(CROSSED) --out $(BUILD)/crossed/transfer
+	-signoff sim corners/crossed.toml adc_wake --corner slow_high_supply,fast_low_supply --out $(BUILD)/crossed/adc_wake
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
