@@ -36,6 +36,11 @@ save v(vdda) v(vddd) v(enable) v(srcp) v(srcn) i(vsa) i(vsd) i(vib)
 + v(xtop.xcore.dp_b0) v(xtop.xcore.dp_b1) v(xtop.xcore.dp_b2) v(xtop.xcore.dp_b3) v(xtop.xcore.dp_b4)
 + v(xtop.xcore.dn_a0) v(xtop.xcore.dn_a1) v(xtop.xcore.dn_a2) v(xtop.xcore.dn_a3) v(xtop.xcore.dn_a4)
 + v(xtop.xcore.dn_b0) v(xtop.xcore.dn_b1) v(xtop.xcore.dn_b2) v(xtop.xcore.dn_b3) v(xtop.xcore.dn_b4)
++ @n.xtop.xcore.xgm.xreference_sink.nsg13_lv_nmos[ids] @n.xtop.xcore.xgm.xline_sink.nsg13_lv_nmos[ids]
++ @n.xtop.xcore.xgm.xtail_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xgm.xtail_n.nsg13_lv_pmos[ids]
++ @n.xtop.xcore.xgm.xsink_p.nsg13_lv_nmos[ids] @n.xtop.xcore.xgm.xsink_n.nsg13_lv_nmos[ids]
++ @n.xtop.xcore.xgm.xdiode_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xgm.xdiode_n.nsg13_lv_pmos[ids]
++ @n.xtop.xcore.xgm.xout_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xgm.xout_n.nsg13_lv_pmos[ids]
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples. The windows are judged against the same
 * run's taps, so a looser reltol serves and halves the time of these long runs.

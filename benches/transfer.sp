@@ -50,6 +50,7 @@ save v(vdda) v(enable) v(srcp) v(srcn)
 + v(xcore.dn_a0) v(xcore.dn_a1) v(xcore.dn_a2) v(xcore.dn_a3) v(xcore.dn_a4)
 + v(xcore.dn_b0) v(xcore.dn_b1) v(xcore.dn_b2) v(xcore.dn_b3) v(xcore.dn_b4)
 + v(xcore.vrp) v(xcore.vrn) v(xcore.itail_p) v(xcore.itail_n)
++ @n.xcore.xgm.xout_p.nsg13_lv_pmos[ids] @n.xcore.xgm.xout_n.nsg13_lv_pmos[ids]
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples.
 tran 10p 461n 0 50p uic

@@ -3,12 +3,26 @@
 import numpy as np
 
 from . import report
-from .frequencies import differential
+from .frequencies import SETTLE, differential
 from .rawfile import transient
 from .transfer import endpoint_inl, span
-from .waveform import MeasurementError
+from .waveform import MeasurementError, average, plateaus
 
 INPUTS = 17
+TAIL = "@n.xcore.xgm.xout_{vco}.nsg13_lv_pmos[ids]"
+
+
+def tails(plot):
+    """Both tail currents and the output devices' Vsd, averaged on each settled input plateau."""
+    found = []
+    for start, end, volts in plateaus(plot.time, plot["v(srcp)"] - plot["v(srcn)"], 1e-4, 20e-9):
+        start = max(start, 10e-9) + SETTLE
+        if start >= end:
+            continue
+        currents = {vco: abs(average(plot.time, plot[TAIL.format(vco=vco)], start, end)) for vco in ("p", "n")}
+        vsd = {vco: average(plot.time, plot["v(vdda)"] - plot[f"v(xcore.itail_{vco})"], start, end) for vco in ("p", "n")}
+        found.append((volts, currents, vsd))
+    return found
 
 
 def measure(folder):
@@ -22,6 +36,16 @@ def measure(folder):
         "fd_top_mhz": float(values[np.argmax(inputs)]) / 1e6,
         "fd_bottom_mhz": float(values[np.argmin(inputs)]) / 1e6,
     }
+
+    # tail currents at both ends and the middle
+    levels = tails(plot)
+    figures["output_vsd_min_v"] = min(min(vsd.values()) for _, _, vsd in levels)
+    for target, label in ((-0.4, "m04"), (0.0, "0"), (0.4, "p04")):
+        match = [currents for volts, currents, _ in levels if abs(volts - target) < 1e-3]
+        if len(match) != 1:
+            raise MeasurementError(f"no settled plateau at {target:+.1f} V for the tail currents")
+        for vco, current in match[0].items():
+            figures[f"tail_{vco}_{label}_ua"] = current * 1e6
     return figures
 
 

@@ -6,6 +6,10 @@ from . import report, windows
 from .waveform import MeasurementError, average, crossings
 
 WINDOWS = 2
+GM = "@n.xtop.xcore.xgm.{device}.nsg13_lv_{kind}mos[ids]"
+BRANCHES = {"reference": ("xreference_sink", "n"), "tail_line": ("xline_sink", "n"),
+            "tail_p": ("xtail_p", "p"), "tail_n": ("xtail_n", "p"), "sink_p": ("xsink_p", "n"), "sink_n": ("xsink_n", "n"),
+            "mirror_p": ("xdiode_p", "p"), "mirror_n": ("xdiode_n", "p"), "out_p": ("xout_p", "p"), "out_n": ("xout_n", "p")}
 
 
 def measure(folder):
@@ -40,6 +44,8 @@ def measure(folder):
     vdda = average(plot.time, -plot["v(vdda)"] * plot["i(vsa)"], start, end)
     bias = average(plot.time, plot["v(vdda)"] * plot["i(vib)"], start, end)
     kit = average(plot.time, -plot["v(vddd)"] * plot["i(vsd)"], start, end)
+    branches = {f"gm_{name}_ua": abs(average(plot.time, plot[GM.format(device=device, kind=kind)], start, end)) * 1e6
+                for name, (device, kind) in BRANCHES.items()}
 
     return {
         "first_error_pct": abs(codes[0] - settled) / full_scale * 100,
@@ -52,6 +58,7 @@ def measure(folder):
         "first_code": codes[0],
         "settled_code": settled,
         "unknown_cycles": windows.unknown_cycles(folder / "ctrl_unknown.log"),
+        **branches,
     }
 
 

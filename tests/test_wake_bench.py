@@ -27,6 +27,8 @@ def wake_run(tmp_path, first_code=None, gate_delay=20e-12):
                "v(enable)": np.where(time > 4.55e-9, 1.2, 0.0), "v(srcp)": np.full(time.size, 0.45),
                "v(srcn)": np.full(time.size, 0.05), "i(vsa)": np.full(time.size, -1e-3),
                "i(vib)": np.full(time.size, 2e-5), "i(vsd)": np.full(time.size, -1e-4)}
+    for index, (device, kind) in enumerate(wake_bench.BRANCHES.values()):
+        vectors[wake_bench.GM.format(device=device, kind=kind)] = np.full(time.size, -(index + 1) * 1e-5)
     vectors["v(xtop.xcore.sample)"] = pulse_train(time, sorted(OPENS + closes), 10e-9)
     gate = np.zeros(time.size)
     for start, end in zip(OPENS, closes):
@@ -80,3 +82,11 @@ def test_missing_log_fails(tmp_path):
     (tmp_path / "ctrl.log").unlink()
     with pytest.raises(MeasurementError, match="cannot read"):
         wake_bench.measure(tmp_path)
+
+
+def test_branch_currents_are_named_right(tmp_path):
+    print("adc_wake: each transconductor branch reports its own current")
+    wake_run(tmp_path)
+    figures = wake_bench.measure(tmp_path)
+    for index, name in enumerate(wake_bench.BRANCHES):
+        assert figures[f"gm_{name}_ua"] == pytest.approx((index + 1) * 10, rel=1e-6)
