@@ -48,6 +48,13 @@ xhigh 0 hvddd hvss hvinp hvinn hibias hclk henable hvss hvss hclk_logic henable_
 
 .options interp
 .control
+save all
++ @n.xlow.xgm.xswitch_bias.nsg13_lv_pmos[ids] @n.xlow.xgm.xswitch_pair_p.nsg13_lv_nmos[ids] @n.xlow.xgm.xswitch_pair_n.nsg13_lv_nmos[ids]
++ @n.xlow.xgm.xcascode_p.nsg13_lv_nmos[ids] @n.xlow.xgm.xcascode_n.nsg13_lv_nmos[ids]
++ @n.xlow.xgm.xtail_p.nsg13_lv_pmos[ids] @n.xlow.xgm.xtail_n.nsg13_lv_pmos[ids]
++ @n.xlow.xgm.xsink_p.nsg13_lv_nmos[ids] @n.xlow.xgm.xsink_n.nsg13_lv_nmos[ids]
++ @n.xlow.xgm.xout_p.nsg13_lv_pmos[ids] @n.xlow.xgm.xout_n.nsg13_lv_pmos[ids]
++ @n.xlow.xgm.xtail_reference.nsg13_lv_pmos[ids]
 tran 2.5n 102.5n 0 200p uic
 set filetype=binary
 write powerdown.raw

@@ -11,6 +11,11 @@ RAIL_LIMIT = 0.1
 BRIDGE_INPUTS = [f"q{index}" for index in range(20)] + [f"c{index}" for index in range(8)] + ["clk_logic", "enable_logic"]
 PORTS = ["vinp", "vinn", "ibias", "clk", "enable"] + BRIDGE_INPUTS
 SETTLED = 20e-9
+DEVICE = "i(@n.xlow.xgm.{device}.nsg13_lv_{kind}mos[ids])"
+CUTS = {"pin_switch": ("xswitch_bias", "p"), "pair_cut_p": ("xswitch_pair_p", "n"), "pair_cut_n": ("xswitch_pair_n", "n"),
+        "cascode_cut_p": ("xcascode_p", "n"), "cascode_cut_n": ("xcascode_n", "n"),
+        "tail_p": ("xtail_p", "p"), "tail_n": ("xtail_n", "p"), "sink_p": ("xsink_p", "n"), "sink_n": ("xsink_n", "n"),
+        "out_p": ("xout_p", "p"), "out_n": ("xout_n", "p"), "tail_reference": ("xtail_reference", "p")}
 
 
 def node_pairs(plot):
@@ -46,6 +51,10 @@ def measure(folder):
     bias = average(plot.time, plot["i(vib)"], start, end)
     logic = average(plot.time, -plot["i(vsd)"], start, end)
 
+    # leakage of each transconductor branch and cut
+    branches = {f"leak_{name}_na": abs(average(plot.time, plot[DEVICE.format(device=device, kind=kind)], start, end)) * 1e9
+                for name, (device, kind) in CUTS.items()}
+
     figures = {
         "idd_ua": (analog + bias) * 1e6,
         "vdda_pin_ua": analog * 1e6,
@@ -54,6 +63,7 @@ def measure(folder):
         "floating_nodes": len(floating),
         "bridge_inputs_off_rail": len(off_rail),
         "nodes_compared": len(pairs),
+        **branches,
     }
     for name in floating[:20]:
         print(f"floating: {name}")

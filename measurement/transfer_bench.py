@@ -9,7 +9,7 @@ from .transfer import endpoint_inl, span
 from .waveform import MeasurementError, average, plateaus
 
 INPUTS = 17
-TAIL = "@n.xcore.xgm.xout_{vco}.nsg13_lv_pmos[ids]"
+TAIL = "i(@n.xcore.xgm.xout_{vco}.nsg13_lv_pmos[ids])"
 
 
 def tails(plot):

@@ -6,7 +6,7 @@ from . import report, windows
 from .waveform import MeasurementError, average, crossings
 
 WINDOWS = 2
-GM = "@n.xtop.xcore.xgm.{device}.nsg13_lv_{kind}mos[ids]"
+GM = "i(@n.xtop.xcore.xgm.{device}.nsg13_lv_{kind}mos[ids])"
 BRANCHES = {"reference": ("xreference_sink", "n"), "tail_line": ("xline_sink", "n"),
             "tail_p": ("xtail_p", "p"), "tail_n": ("xtail_n", "p"), "sink_p": ("xsink_p", "n"), "sink_n": ("xsink_n", "n"),
             "mirror_p": ("xdiode_p", "p"), "mirror_n": ("xdiode_n", "p"), "out_p": ("xout_p", "p"), "out_n": ("xout_n", "p")}

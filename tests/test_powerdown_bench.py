@@ -20,6 +20,8 @@ def run(floating=None, off_rail=None):
     vectors["v(xhigh.xgm.xfoot.dt)"] = 5 * ones
     if floating:
         vectors[f"v(xhigh.{floating})"] = -0.7 * ones
+    for index, (device, kind) in enumerate(powerdown_bench.CUTS.values()):
+        vectors[powerdown_bench.DEVICE.format(device=device, kind=kind)] = -(index + 1) * 1e-9 * ones
     for name in powerdown_bench.PORTS:
         vectors[f"v({name})"] = 0.0 * ones
         vectors[f"v(h{name})"] = -1.2 * ones
@@ -57,3 +59,11 @@ def test_a_node_without_its_partner_fails(tmp_path):
     write_raw(tmp_path / "powerdown.raw", vectors)
     with pytest.raises(MeasurementError, match="partner"):
         powerdown_bench.measure(tmp_path)
+
+
+def test_each_cut_reports_its_own_leakage(tmp_path):
+    print("powerdown: each branch and cut prints its own current in nA")
+    write_raw(tmp_path / "powerdown.raw", run())
+    figures = powerdown_bench.measure(tmp_path)
+    for index, name in enumerate(powerdown_bench.CUTS):
+        assert figures[f"leak_{name}_na"] == pytest.approx(index + 1)

@@ -19,7 +19,7 @@ def stair_run(levels, fp, fn, first=45e-9, each=26e-9):
     vectors = {"time": time, "v(vdda)": np.full(time.size, 1.2), "v(enable)": np.where(time > 5e-9, 1.2, 0.0),
                "v(srcp)": 0.25 + volts / 2, "v(srcn)": 0.25 - volts / 2}
     for vco, sign in (("p", 1), ("n", -1)):
-        vectors[f"@n.xcore.xgm.xout_{vco}.nsg13_lv_pmos[ids]"] = -(100e-6 + sign * 100e-6 * volts)
+        vectors[f"i(@n.xcore.xgm.xout_{vco}.nsg13_lv_pmos[ids])"] = -(100e-6 + sign * 100e-6 * volts)
         vectors[f"v(xcore.itail_{vco})"] = 0.7 + sign * 0.2 * volts
     for vco, law in (("p", fp), ("n", fn)):
         cycles = np.cumsum(law(volts)) * STEP
