@@ -76,19 +76,20 @@ xseed_p seed sense vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ sharp seed edge
 xseed_n seed sense vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * seed the start
-* Every node carries the same minimum nmos gate capacitor, gate as the plate,
-* and every plate sits at vdda once running. The plates of A0 and B1 rise with
-* the seed edge, which pushes A0 up and B0 down, the anti-phase mode.
-xsa0 a0 seed a0 vss sg13_lv_nmos w=0.15u l=0.13u
-xsa1 a1 vdda a1 vss sg13_lv_nmos w=0.15u l=0.13u
-xsa2 a2 vdda a2 vss sg13_lv_nmos w=0.15u l=0.13u
-xsa3 a3 vdda a3 vss sg13_lv_nmos w=0.15u l=0.13u
-xsa4 a4 vdda a4 vss sg13_lv_nmos w=0.15u l=0.13u
-xsb0 b0 vdda b0 vss sg13_lv_nmos w=0.15u l=0.13u
-xsb1 b1 seed b1 vss sg13_lv_nmos w=0.15u l=0.13u
-xsb2 b2 vdda b2 vss sg13_lv_nmos w=0.15u l=0.13u
-xsb3 b3 vdda b3 vss sg13_lv_nmos w=0.15u l=0.13u
-xsb4 b4 vdda b4 vss sg13_lv_nmos w=0.15u l=0.13u
+* Every node carries the same minimum nmos as a seed capacitor, its gate on
+* the node and its source and drain as the plate, and every plate sits at
+* vdda once running. The plates of A0 and B1 rise with the seed edge, which
+* pushes A0 up and B0 down, the anti-phase mode.
+xsa0 seed a0 seed vss sg13_lv_nmos w=0.15u l=0.13u
+xsa1 vdda a1 vdda vss sg13_lv_nmos w=0.15u l=0.13u
+xsa2 vdda a2 vdda vss sg13_lv_nmos w=0.15u l=0.13u
+xsa3 vdda a3 vdda vss sg13_lv_nmos w=0.15u l=0.13u
+xsa4 vdda a4 vdda vss sg13_lv_nmos w=0.15u l=0.13u
+xsb0 vdda b0 vdda vss sg13_lv_nmos w=0.15u l=0.13u
+xsb1 seed b1 seed vss sg13_lv_nmos w=0.15u l=0.13u
+xsb2 vdda b2 vdda vss sg13_lv_nmos w=0.15u l=0.13u
+xsb3 vdda b3 vdda vss sg13_lv_nmos w=0.15u l=0.13u
+xsb4 vdda b4 vdda vss sg13_lv_nmos w=0.15u l=0.13u
 
 .ends tisel_rings_vco
 

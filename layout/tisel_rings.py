@@ -22,6 +22,7 @@ TEXT = dict(m1=(8, 25), m2=(10, 25), m3=(30, 25), m4=(50, 25))
 GRID = 0.005
 PITCH = 0.42        # Metal2 track pitch in channels and the bus
 COLUMN = 1.3        # device column pitch
+RING_COLUMN = 1.13  # ring column pitch, widest Activ plus Act.b
 NWELL_GAP = 1.8     # NW.b1, n-wells on different nets
 
 
@@ -336,49 +337,57 @@ LATCH_N = size('tisel_rings_latch', 'xn1')
 LATCH_P = size('tisel_rings_latch', 'xp1')
 VCO_PORTS = SUBCIRCUITS['tisel_rings_vco']['ports']
 RAIL_NETS = {'vss', 'vr', 'vdda', 'tail'}
-
-# Stages k of both rings share a slice, and the slices run in this order so that
-# no ring wire spans more than two slices.
-SLICE_ORDER = [0, 4, 1, 3, 2]
 NODES = ['a%d' % k for k in range(5)] + ['b%d' % k for k in range(5)]
 
-# split the VCO's own devices into cut switch, start row and start detector
+# Slice k holds stage k of both rings and their latch pair, in the column order
+# A B X Y, mirrored in every other slice. The folded slice order keeps every
+# ring wire within eight columns.
+SLICE_ORDER = [0, 4, 1, 3, 2]
+
+# Ring tracks in lanes counted from the gap between the rows, positive over the
+# nmos row. Nodes that share a lane do not overlap. Each column has its drain
+# and gate on opposite sides except stage A1 and B1, because an odd ring
+# cannot alternate all the way round.
+TRACK_SLOTS = dict(a1=1, a0=2, b2=2, a3=3, b4=3, b0=-1, b1=-2, a4=-2, a2=-3, b3=-3)
+TRACK_PITCH = 0.9
+
+# Node risers run up to the start row between every second column pair, and
+# their order puts nodes close in phase next to each other.
+RISER_ORDER = ['a0', 'b4', 'b0', 'a4', 'b3', 'a1', 'a3', 'b2', 'b1', 'a2']
+
+# Trim plates, Metal3 over a grounded Metal2 plate, as heights in um. They were
+# set from the extraction so that every node sees the same load once each
+# coupling is weighted by the phase between the two nodes.
+TRIM = {'a0': 1.81, 'a1': 1.92, 'a2': 3.46, 'a3': 2.12, 'a4': 3.8, 'b0': 1.72, 'b1': 0.42, 'b2': 3.11, 'b3': 1.25, 'b4': 3.05}
+TRIM_WIDTH = 1.2
+TRIM_STRIP = 4.0
+
+# split the VCO's own devices into cut switch, park and seed rows and start detector
 VCO_DEVICES = flatten('tisel_rings_vco')
 CUT = next(e for e in VCO_DEVICES if e['nets'][3] == 'tail')
-START = []
-for e in VCO_DEVICES:
-    drain, gate, source, body = e['nets']
-    net = drain if drain in NODES + ['vr'] else source
-    if e['model'] == 'sg13_lv_nmos' and net in NODES + ['vr']:
-        START.append(dict(name=e['name'], w=e['w'], l=e['l'], net=net, gate=gate,
-                          outer=source if net == drain else drain))
-DETECTOR = [e for e in VCO_DEVICES if e is not CUT and e['name'] not in {d['name'] for d in START}]
-START_HEIGHT = max(pcell('nmos', d['w'], d['l'])[1]['activ'][0].height() for d in START)
+PARK = {e['nets'][0]: e for e in VCO_DEVICES if e['nets'][0] in NODES}
+SEED = {e['nets'][1]: e for e in VCO_DEVICES if e['nets'][1] in NODES}
+DETECTOR = [e for e in VCO_DEVICES if e is not CUT and e not in PARK.values() and e not in SEED.values()]
+START_HEIGHT = max(pcell('nmos', e['w'], e['l'])[1]['activ'][0].height() for e in list(PARK.values()) + list(SEED.values()))
+assert set(PARK) == set(SEED) == set(NODES), 'every node needs one park and one seed device'
 
 # Channel order of the logic blocks; a column's inward straps and gate contact
 # must not meet, so some nets keep a free track between them.
 CONTROL_TRACKS = ['en', 'd1', 'd2', 'd3', 'delayed', 'clamp', None, 'clampm']
-DETECTOR_TRACKS = ['en', 'vr', 'seed', 'sense', None, 'hold']
-
-# Ring node tracks, in slots counted from the gap between the rows (negative below it).
-# The order keeps the two stubs of a column on opposite sides where the ring
-# allows it, and keeps tracks that overlap apart; it came from a search that
-# weighed Magic's sidewall coupling against stub length.
-TRACK_SLOTS = dict(a1=-5, b0=-4, b2=-3, a4=-2, a3=-1, a2=1, b4=2, b3=3, a0=4, b1=5)
-TRACK_PITCH = 0.5
+DETECTOR_TRACKS = ['clamp', None, 'en', 'vr', 'seed', 'sense', None, 'hold']
 
 
-def ring_column(sheet, x, nmos, pmos, rows, tracks):
-    """A ring inverter whose output strap and gate contact meet in the gap between the rows."""
-    lower = Mos(sheet, 'nmos', nmos[0], nmos[1], x, rows['ntop'], up=False)
-    upper = Mos(sheet, 'pmos', pmos[0], pmos[1], x, rows['pbot'], up=True)
-    for mos, spec, rail_y in ((lower, nmos, rows['nrail_y']), (upper, pmos, rows['prail_y'])):
+def ring_column(sheet, x, pmos, nmos, rows, tracks):
+    """A ring inverter, pmos below and nmos above, whose output strap and gate contact meet in the gap."""
+    lower = Mos(sheet, 'pmos', pmos[0], pmos[1], x, rows['ptop'], up=False)
+    upper = Mos(sheet, 'nmos', nmos[0], nmos[1], x, rows['nbot'], up=True)
+    for mos, spec, rail_y in ((lower, pmos, rows['vr_y']), (upper, nmos, rows['vss_y'])):
         for strap, net in ((mos.straps[0], spec[2]), (mos.straps[-1], spec[4])):
             if net in RAIL_NETS:
                 sheet.box('m1', strap.left, strap.center().y, strap.right, rail_y)
     if nmos[3] in RAIL_NETS:
-        tie_gate(sheet, lower, rows['nrail_y'], up=False)
-        tie_gate(sheet, upper, rows['prail_y'], up=True)
+        tie_gate(sheet, lower, rows['vr_y'], up=False)
+        tie_gate(sheet, upper, rows['vss_y'], up=True)
         return
     assert nmos[3:] == pmos[3:], 'a ring column is one inverter'
 
@@ -389,8 +398,8 @@ def ring_column(sheet, x, nmos, pmos, rows, tracks):
     sheet.box('m1', centre - half, lower.activ.top - 0.1, centre + half, upper.activ.bottom + 0.1)
 
     # join the gates and contact them beside the drain strap
-    n_gate, p_gate = lower.gates[0], upper.gates[0]
-    bar = db.DBox(max(n_gate.left, p_gate.left), n_gate.top - 0.01, min(n_gate.right, p_gate.right), p_gate.bottom + 0.01)
+    p_gate, n_gate = lower.gates[0], upper.gates[0]
+    bar = db.DBox(max(n_gate.left, p_gate.left), p_gate.top - 0.01, min(n_gate.right, p_gate.right), n_gate.bottom + 0.01)
     sheet.box('poly', bar.left, bar.bottom, bar.right, bar.top)
     pad_x = centre - half - 0.31
     gate_pad(sheet, pad_x, rows['gap'], bar)
@@ -403,121 +412,111 @@ def ring_column(sheet, x, nmos, pmos, rows, tracks):
         sheet.via2(pin_x, y)
 
 
-def start_group(sheet, x, devices, rail_y, bus):
-    """Devices on one net side by side, their inner terminals joined under a Via1 at x."""
-    assert len(devices) <= 2, 'at most two start devices on one net'
-    bottom = rail_y - 0.5 - START_HEIGHT
-    gate_x = [x - 0.665, x + 0.535] if len(devices) == 2 else [x - 0.665]
-    inners = []
-    for i, (gx, spec) in enumerate(zip(gate_x, devices)):
-        mos = Mos(sheet, 'nmos', spec['w'], spec['l'], gx, bottom, up=True)
-        inner, outer = (mos.straps[-1], mos.straps[0]) if i == 0 else (mos.straps[0], mos.straps[-1])
-        if spec['outer'] == 'vss':
-            sheet.box('m1', outer.left, outer.center().y, outer.right, rail_y)
-        else:
-            loop = bottom - 0.3
-            sheet.box('m1', outer.left, loop, outer.right, outer.top)
-            sheet.box('m1', inner.left, loop, inner.right, inner.top)
-            sheet.box('m1', min(inner.left, outer.left), loop, max(inner.right, outer.right), loop + 0.16)
-        gate = mos.gates[0]
-        y = bus.join(spec['gate'], gate.center().x)
-        sheet.box('poly', gate.left, y, gate.right, gate.bottom + 0.01)
-        gate_pad(sheet, gate.center().x, y, gate)
-        inners.append(inner)
-    y = bottom + 0.15
-    sheet.box('m1', min([s.left for s in inners] + [x - 0.115]), y - 0.15,
-              max([s.right for s in inners] + [x + 0.115]), y + 0.15)
-    sheet.stack(x, y, top=3)
-    return y
+def start_unit(sheet, x, node, rows):
+    """The park and seed devices of one node, which meet at a via stack at (x, rows['node_y'])."""
+    park, seed = PARK[node], SEED[node]
+    bottom, node_y = rows['start_bottom'], rows['node_y']
 
-
-def dummy_start(sheet, x, rail_y, bus):
-    mos = Mos(sheet, 'nmos', '0.15u', '0.13u', x, rail_y - 0.5 - START_HEIGHT, up=True)
-    for strap in (mos.straps[0], mos.straps[-1]):
-        sheet.box('m1', strap.left, strap.center().y, strap.right, rail_y)
+    # park device, source to the rail and gate to the enb lane
+    mos = Mos(sheet, 'nmos', park['w'], park['l'], x - 0.48, bottom, up=True)
+    source, drain = mos.straps[0], mos.straps[-1]
+    sheet.box('m1', source.left, rows['vss_y'], source.right, source.top)
+    sheet.box('m1', drain.left, node_y - 0.15, drain.right, drain.top)
     gate = mos.gates[0]
-    y = bus.join('vss', gate.center().x)
-    sheet.box('poly', gate.left, y, gate.right, gate.bottom + 0.01)
-    gate_pad(sheet, gate.center().x, y, gate)
+    lane_y = rows['lanes'][park['nets'][1]]
+    sheet.box('poly', gate.left, gate.top - 0.01, gate.right, lane_y)
+    gate_pad(sheet, gate.center().x, lane_y, gate)
+
+    # seed device, gate down to the node and both plates up to the plate lanes
+    mos = Mos(sheet, 'nmos', seed['w'], seed['l'], x + 0.62, bottom, up=True)
+    gate = mos.gates[0]
+    pad_x = gate.center().x
+    sheet.box('poly', gate.left, node_y, gate.right, gate.bottom + 0.01)
+    gate_pad(sheet, pad_x, node_y, gate)
+    loop = mos.activ.top + 0.2
+    for strap in (mos.straps[0], mos.straps[-1]):
+        sheet.box('m1', strap.left, strap.bottom, strap.right, loop + 0.16)
+    sheet.box('m1', mos.straps[0].left, loop, mos.straps[-1].right, loop + 0.16)
+    plate_top = max(rows['lanes'].values())
+    sheet.box('m1', pad_x - 0.12, loop, pad_x + 0.12, plate_top + 0.15)
+    sheet.via1(pad_x, rows['lanes'][seed['nets'][0]])
+
+    # node bar and stack
+    sheet.box('m1', drain.left, node_y - 0.15, pad_x, node_y + 0.15)
+    sheet.stack(x, node_y, top=3)
+    sheet.box('m2', x - 0.2, node_y - 0.2, pad_x + 0.2, node_y + 0.2)
 
 
-def choose_lanes(centres, lanes, first):
-    """Give each net, in order of its span's centre, its own lane at least two lanes apart."""
-    nets = sorted(centres, key=centres.get)
-    best = {(-1, first - 2): (0.0, [])}
-    for net in nets:
-        step = {}
-        for (_, last), (cost, picked) in best.items():
-            for lane in range(last + 2, len(lanes)):
-                total = cost + abs(lanes[lane] - centres[net])
-                if (net, lane) not in step or total < step[(net, lane)][0]:
-                    step[(net, lane)] = (total, picked + [lane])
-        best = step
-    picked = min(best.values())[1]
-    return dict(zip(nets, picked))
+def start_dummy(sheet, x, rows):
+    mos = Mos(sheet, 'nmos', '0.15u', '0.13u', x, rows['start_bottom'], up=True)
+    for strap in (mos.straps[0], mos.straps[-1]):
+        sheet.box('m1', strap.left, rows['vss_y'], strap.right, strap.center().y)
+    tie_gate(sheet, mos, rows['vss_y'], up=False)
 
 
 def draw_vco():
     """One VCO, with the shield side at y = 0 and its taps leaving at the top edge."""
     sheet = Sheet('tisel_rings_vco')
-    detector_nets = {'en', 'vdda'} if DETECTOR else set()
-    bus_nets = sorted({d['gate'] for d in START} | {'vss', CUT['nets'][1]} | detector_nets)
+    detector_nets = {'en', 'vdda', 'clamp'} if DETECTOR else set()
+    bus_nets = sorted({'vss', 'enb', 'vdda', CUT['nets'][1]} | detector_nets)
     bus = Channel(0.5, bus_nets)
 
-    # stack the rows
-    start_bottom = max(bus.y.values()) + 0.8
-    vss_y = snap(start_bottom + START_HEIGHT + 0.5)
-    ntop = snap(vss_y + 0.9 + max(float(STAGE_N[0][:-1]), 0.3))
-    gap = snap(ntop + 0.45)
-    pbot = snap(ntop + 0.9)
-    ptop = pbot + float(STAGE_P[0][:-1])
-    vr_y = snap(ptop + 0.9)
-    rows = dict(ntop=ntop, pbot=pbot, gap=gap, nrail='vss', nrail_y=vss_y, prail='vr', prail_y=vr_y)
+    # stack the rows: ring supply, pmos, gap, nmos, vss, start row, start lanes
+    vr_y = snap(max(bus.y.values()) + 1.9)
+    pbot = snap(vr_y + 0.9)
+    ptop = snap(pbot + float(STAGE_P[0][:-1]))
+    gap = snap(ptop + 0.45)
+    nbot = snap(ptop + 0.9)
+    ntop = snap(nbot + float(STAGE_N[0][:-1]))
+    vss_y = snap(ntop + 0.9)
+    start_bottom = snap(vss_y + 0.95)
+    node_y = snap(vss_y + 0.55)
+    lane_names = ['enb', 'vdda', 'seed']
+    lanes = {net: snap(start_bottom + START_HEIGHT + 0.5 + PITCH * i) for i, net in enumerate(lane_names)}
+    strip = snap(max(lanes.values()) + 0.6)
+    top = snap(strip + TRIM_STRIP + 0.5)
+    rows = dict(vr_y=vr_y, pbot=pbot, ptop=ptop, gap=gap, nbot=nbot, ntop=ntop, vss_y=vss_y,
+                start_bottom=start_bottom, node_y=node_y, lanes=lanes)
     tracks = Channel(0, [])
     for net, slot in TRACK_SLOTS.items():
         tracks.y[net] = snap(gap + (0.45 + TRACK_PITCH * (abs(slot) - 1)) * (1 if slot > 0 else -1))
 
     # place the slices between dummy columns
     x0 = 3.0
-    dummy = ((STAGE_N + ('vss', 'vss', 'vss')), (STAGE_P + ('vr', 'vr', 'vr')))
+    dummy = ((STAGE_P + ('vr', 'vr', 'vr')), (STAGE_N + ('vss', 'vss', 'vss')))
     columns = [dummy]
-    for k in SLICE_ORDER:
+    for position, k in enumerate(SLICE_ORDER):
         a, b = 'a%d' % k, 'b%d' % k
         a_in, b_in = 'a%d' % ((k - 1) % 5), 'b%d' % ((k - 1) % 5)
-        columns += [
-            ((STAGE_N + ('vss', a_in, a)), (STAGE_P + ('vr', a_in, a))),
-            ((LATCH_N + ('vss', b, a)), (LATCH_P + ('vr', b, a))),
-            ((LATCH_N + ('vss', a, b)), (LATCH_P + ('vr', a, b))),
-            ((STAGE_N + ('vss', b_in, b)), (STAGE_P + ('vr', b_in, b))),
+        slice_columns = [
+            ((STAGE_P + ('vr', a_in, a)), (STAGE_N + ('vss', a_in, a))),
+            ((STAGE_P + ('vr', b_in, b)), (STAGE_N + ('vss', b_in, b))),
+            ((LATCH_P + ('vr', b, a)), (LATCH_N + ('vss', b, a))),
+            ((LATCH_P + ('vr', a, b)), (LATCH_N + ('vss', a, b))),
         ]
+        columns += slice_columns[::-1] if position % 2 else slice_columns
     columns.append(dummy)
-    for i, (n, p) in enumerate(columns):
-        ring_column(sheet, x0 + COLUMN * i, n, p, rows, tracks)
+    for i, (p, n) in enumerate(columns):
+        ring_column(sheet, x0 + RING_COLUMN * i, p, n, rows, tracks)
     ring_left = x0 - 0.5
-    ring_right = x0 + COLUMN * (len(columns) - 1) + 1.0
+    ring_right = x0 + RING_COLUMN * (len(columns) - 1) + 1.0
 
-    # place start groups in the free Metal2 lanes between columns
-    groups = defaultdict(list)
-    for d in START:
-        groups[d['net']].append(d)
-    lanes = [x0 + COLUMN * i + 0.79 for i in range(len(columns))]
-    supplies = [net for net in groups if net not in tracks.y]
-    slots = {net: lanes[2 * i] for i, net in enumerate(supplies)}
-    centres = {net: sum(tracks.span(net)) / 2 for net in groups if net in tracks.y}
-    slots.update({net: lanes[lane] for net, lane in choose_lanes(centres, lanes, 2 * len(supplies)).items()})
-    start_left = min(slots.values()) - 1.035
-    start_right = max(slots.values()) + 1.035
-    dummy_start(sheet, start_left - 0.33 - 0.5, vss_y, bus)
-    dummy_start(sheet, start_right + 0.33 + 0.37, vss_y, bus)
-    stack_y = {net: start_group(sheet, slots[net], groups[net], vss_y, bus) for net in groups}
+    # place the start units on the node risers, with dummies at both ends
+    risers = {net: snap(x0 + RING_COLUMN * (1 + 2 * i) + (RING_COLUMN + 0.285) / 2) for i, net in enumerate(RISER_ORDER)}
+    for net, x in risers.items():
+        start_unit(sheet, x, net, rows)
+    start_left = min(risers.values()) - 0.85
+    start_right = max(risers.values()) + 1.12
+    start_dummy(sheet, start_left - 0.8, rows)
+    start_dummy(sheet, start_right + 0.6, rows)
 
     # draw the rails and wells of the ring rows
-    right = max(ring_right, start_right + 1.5)
+    right = ring_right
     tap_rail(sheet, 0.1, right, vss_y, p_type=True)
     tap_rail(sheet, ring_left, ring_right, vr_y, p_type=False)
     sheet.box('psd', ring_left + 0.1, pbot - 0.3, ring_right - 0.1, ptop + 0.3)
     well_right = ring_right + 0.25
-    sheet.box('nwell', ring_left - 0.25, pbot - 0.31, well_right, vr_y + 0.4)
+    sheet.box('nwell', ring_left - 0.25, vr_y - 0.4, well_right, ptop + 0.31)
 
     # cut the tail at the right end, in a well of its own
     fingers = int(CUT.get('ng', 1))
@@ -549,62 +548,77 @@ def draw_vco():
     sheet.box('nwell', cut.activ.left - 0.31, cut.activ.bottom - 0.31, cut.activ.right + 0.31, tail_y + 0.4)
     width = cut.activ.right + 0.6
 
-    # place the start detector beyond the cut switch, on the vss rail
+    # hang the start detector and the clamp from the vss rail beyond the cut switch
+    seed_x = None
     if DETECTOR:
-        outside = ['en', 'seed', 'vr']
+        outside = ['en', 'seed', 'vr', 'clamp']
         detector, info = draw_logic('tisel_rings_detector', DETECTOR, DETECTOR_TRACKS, outside)
         det_x = snap(cut.activ.right + 0.31 + NWELL_GAP)
-        det_y = snap(vss_y - info['vss_y'])
-        sheet.place(detector, det_x, det_y)
+        det_y = snap(vss_y + info['vss_y'])
+        sheet.place(detector, det_x, det_y, mirror=True)
         sheet.box('m1', right - 0.1, vss_y - 0.15, det_x + 0.5, vss_y + 0.15)
-        risers = {net: det_x + info['right'] + 0.6 + 0.5 * i for i, net in enumerate(outside + ['vdda'])}
+        xs = {net: det_x + info['right'] + 0.6 + 0.5 * i for i, net in enumerate(outside + ['vdda'])}
         channel = info['channel']
         for net in outside:
-            x, y = risers[net], det_y + channel.y[net]
+            x, y = xs[net], det_y - channel.y[net]
             lo, hi = channel.span(net)
             sheet.box('m2', det_x + lo, y - 0.1, x + 0.15, y + 0.1)
             sheet.via2(x, y)
-            end = vr_y if net == 'vr' else bus.join(net, x)
+            if net == 'seed':
+                end = lanes['seed']
+                seed_x = x
+            else:
+                end = vr_y if net == 'vr' else bus.join(net, x)
             sheet.box('m3', x - 0.1, min(y, end) - 0.15, x + 0.1, max(y, end) + 0.15)
             sheet.via2(x, end)
-        x, y = risers['vdda'], det_y + info['vdda_y']
+        x, y = xs['vdda'], det_y - info['vdda_y']
         sheet.box('m1', det_x + info['right'] - 0.2, y - 0.15, x + 0.2, y + 0.15)
         sheet.stack(x, y)
         end = bus.join('vdda', x)
-        sheet.box('m3', x - 0.1, end - 0.15, x + 0.1, y + 0.15)
+        sheet.box('m3', x - 0.1, min(end, y) - 0.15, x + 0.1, max(end, y) + 0.15)
         sheet.via2(x, end)
-        sheet.box('m2', cut.straps[-2].right, vr_y - 0.2, risers['vr'] + 0.15, vr_y + 0.2)
-        width = risers['vdda'] + 0.6
+        sheet.box('m2', cut.straps[-2].right, vr_y - 0.2, xs['vr'] + 0.15, vr_y + 0.2)
+        width = xs['vdda'] + 0.6
 
-    # run each node from its start group to the top edge in Metal4
-    # Metal2 here would run beside the column stubs of other nodes, which cost
-    # up to 1 fF of coupling per node in Magic's extraction.
-    top = snap(max(vr_y + 1.0, tail_y + 0.6))
+    # feed the start lanes from the bus at the left end, and the seed lane from the detector
+    feeds = {'vdda': 1.0, 'enb': 1.5}
+    for net, x in feeds.items():
+        y = bus.join(net, x)
+        sheet.box('m3', x - 0.1, y - 0.15, x + 0.1, lanes[net] + 0.15)
+        sheet.via2(x, y)
+        sheet.via2(x, lanes[net])
+    ends = {'vdda': (feeds['vdda'], start_right), 'enb': (feeds['enb'], start_right),
+            'seed': (start_left, seed_x if seed_x is not None else start_right)}
+    for net, (lo, hi) in ends.items():
+        sheet.box('m2', lo - 0.15, lanes[net] - 0.1, hi + 0.15, lanes[net] + 0.1)
+
+    # run each node up from its track through its start unit to the top edge
     exits = {}
     for net in NODES:
-        x = slots[net]
+        x = risers[net]
         tracks.join(net, x)
-        sheet.box('m4', x - 0.1, stack_y[net] - 0.145, x + 0.1, top, net)
+        sheet.box('m4', x - 0.1, tracks.y[net] - 0.145, x + 0.1, top, net)
         sheet.via3(x, tracks.y[net])
         exits[net] = (x, top - 0.2)
-    tap = {net: top - stack_y[net] + 0.145 for net in NODES}
-
-    # draw the ring tracks no longer than their pins need
-    # Padding them to one length added 2.5 fF to every node in extraction and
-    # widened the spread between nodes, so only the tap exits are made equal.
+        if TRIM.get(net):
+            sheet.box('m3', x - TRIM_WIDTH / 2, strip + 0.2, x + TRIM_WIDTH / 2, strip + 0.2 + max(0.4, TRIM[net]))
+            sheet.via3(x, strip + 0.4)
+    tap = {net: top - node_y for net in NODES}
     tracks.draw(sheet, NODES, layer='m3')
 
-    # tie the clamp to the ring supply
-    for net in supplies:
-        x = slots[net]
-        rail = {'vr': vr_y}[net]
-        sheet.box('m4', x - 0.1, stack_y[net] - 0.145, x + 0.1, rail + 0.145)
-        sheet.stack(x, rail, top=3)
-
-    # join the vss rail to the bus
+    # join the vss rail to the bus and to the plate under the trims
     y = bus.join('vss', 0.3)
-    sheet.box('m1', 0.18, y - 0.2, 0.42, vss_y)
+    sheet.box('m1', 0.18, y - 0.2, 0.42, strip + 0.4)
     sheet.via1(0.3, y)
+    sheet.via1(0.3, strip + 0.2)
+    sheet.box('m2', 0.1, strip, start_right + 0.5, strip + TRIM_STRIP)
+
+    # shield the trims from each other
+    xs = sorted(risers.values())
+    pitch = xs[1] - xs[0]
+    for x in [xs[0] - pitch / 2] + [(left + right) / 2 for left, right in zip(xs, xs[1:])] + [xs[-1] + pitch / 2]:
+        sheet.box('m3', x - 0.1, strip + 0.1, x + 0.1, strip + TRIM_STRIP - 0.1)
+        sheet.via2(x, strip + 0.3)
 
     bus.draw(sheet)
     for net in set(bus.y) & set(VCO_PORTS):
