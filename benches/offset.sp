@@ -8,8 +8,8 @@ vsd vddd 0 {vddd}
 vsb vbias 0 {vdd}
 
 * full-scale input, then zero, through 1 kOhm per side
-vsp srcp 0 pwl(0 0.45 32n 0.45 33n 0.25)
-vsn srcn 0 pwl(0 0.05 32n 0.05 33n 0.25)
+vsp srcp 0 pwl(0 0.45 36n 0.45 37n 0.25)
+vsn srcn 0 pwl(0 0.05 36n 0.05 37n 0.25)
 rsp srcp vinp 1k
 rsn srcn vinn 1k
 
@@ -39,7 +39,7 @@ save v(vdda) v(enable) v(srcp) v(srcn)
 + v(xcore.dn_b0) v(xcore.dn_b1) v(xcore.dn_b2) v(xcore.dn_b3) v(xcore.dn_b4)
 + v(xcore.vrp) v(xcore.vrn)
 * Start every node at vss, so the run begins in power-down.
-tran 10p 62n 0 50p uic
+tran 10p 60n 0 50p uic
 set filetype=binary
 write offset.raw
 .endc

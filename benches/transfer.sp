@@ -7,21 +7,21 @@ vsa vdda 0 {vdd}
 vsd vddd 0 {vddd}
 vsb vbias 0 {vdd}
 
-* input stair through 1 kOhm per side: 45 ns at -0.4 V, then 26 ns on each 50 mV step
+* input stair through 1 kOhm per side: 40 ns at -0.4 V, then 20 ns on each 50 mV step
 vsp srcp 0 pwl(
-+ 0n 0.05 45n 0.05 46n 0.075 71n 0.075 72n 0.1 97n 0.1
-+ 98n 0.125 123n 0.125 124n 0.15 149n 0.15 150n 0.175 175n 0.175
-+ 176n 0.2 201n 0.2 202n 0.225 227n 0.225 228n 0.25 253n 0.25
-+ 254n 0.275 279n 0.275 280n 0.3 305n 0.3 306n 0.325 331n 0.325
-+ 332n 0.35 357n 0.35 358n 0.375 383n 0.375 384n 0.4 409n 0.4
-+ 410n 0.425 435n 0.425 436n 0.45 461n 0.45)
++ 0n 0.05 40n 0.05 41n 0.075 60n 0.075 61n 0.1 80n 0.1
++ 81n 0.125 100n 0.125 101n 0.15 120n 0.15 121n 0.175 140n 0.175
++ 141n 0.2 160n 0.2 161n 0.225 180n 0.225 181n 0.25 200n 0.25
++ 201n 0.275 220n 0.275 221n 0.3 240n 0.3 241n 0.325 260n 0.325
++ 261n 0.35 280n 0.35 281n 0.375 300n 0.375 301n 0.4 320n 0.4
++ 321n 0.425 340n 0.425 341n 0.45 360n 0.45)
 vsn srcn 0 pwl(
-+ 0n 0.45 45n 0.45 46n 0.425 71n 0.425 72n 0.4 97n 0.4
-+ 98n 0.375 123n 0.375 124n 0.35 149n 0.35 150n 0.325 175n 0.325
-+ 176n 0.3 201n 0.3 202n 0.275 227n 0.275 228n 0.25 253n 0.25
-+ 254n 0.225 279n 0.225 280n 0.2 305n 0.2 306n 0.175 331n 0.175
-+ 332n 0.15 357n 0.15 358n 0.125 383n 0.125 384n 0.1 409n 0.1
-+ 410n 0.075 435n 0.075 436n 0.05 461n 0.05)
++ 0n 0.45 40n 0.45 41n 0.425 60n 0.425 61n 0.4 80n 0.4
++ 81n 0.375 100n 0.375 101n 0.35 120n 0.35 121n 0.325 140n 0.325
++ 141n 0.3 160n 0.3 161n 0.275 180n 0.275 181n 0.25 200n 0.25
++ 201n 0.225 220n 0.225 221n 0.2 240n 0.2 241n 0.175 260n 0.175
++ 261n 0.15 280n 0.15 281n 0.125 300n 0.125 301n 0.1 320n 0.1
++ 321n 0.075 340n 0.075 341n 0.05 360n 0.05)
 rsp srcp vinp 1k
 rsn srcn vinn 1k
 
@@ -53,7 +53,7 @@ save v(vdda) v(enable) v(srcp) v(srcn)
 + @n.xcore.xgm.xout_p.nsg13_lv_pmos[ids] @n.xcore.xgm.xout_n.nsg13_lv_pmos[ids]
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples.
-tran 10p 461n 0 50p uic
+tran 10p 360n 0 50p uic
 set filetype=binary
 write transfer.raw
 .endc

@@ -5,27 +5,38 @@ import numpy as np
 from . import phase
 from .waveform import MeasurementError, crossings, plateaus
 
-SETTLE = 15e-9
+SETTLE = 10e-9
+WAKE = 25e-9
+SHORTEST = 15e-9
 
 
-def differential(plot, minimum=20e-9):
-    """(volts, fP - fN in Hz) for every input plateau after the release."""
+def release_time(plot):
     level = float(np.max(plot["v(vdda)"])) / 2
     release = crossings(plot.time, plot["v(enable)"], level, "rise")
     if release.size != 1:
         raise MeasurementError(f"expected one enable edge, found {release.size}")
-    steps = plateaus(plot.time, plot["v(srcp)"] - plot["v(srcn)"], 1e-4, minimum)
+    return release[0]
+
+
+def settled_plateaus(plot):
+    """(start, end, volts) of every DC input plateau, from where the circuit has settled on it."""
+    release = release_time(plot)
+    steps = plateaus(plot.time, plot["v(srcp)"] - plot["v(srcn)"], 1e-4, SHORTEST)
     if not steps:
         raise MeasurementError("no DC input plateau in the run")
+    return [(max(start + SETTLE, release + WAKE), end, volts) for start, end, volts in steps]
 
+
+def differential(plot):
+    """(volts, fP - fN in Hz) for every input plateau after the release."""
+    level = float(np.max(plot["v(vdda)"])) / 2
     edges = {}
     for vco in ("p", "n"):
         taps = {name: plot[f"v(xcore.d{vco}_{name})"] for name in phase.COMB}
         edges[vco] = phase.comb_edges(plot.time, taps, level)
 
     inputs, values = [], []
-    for start, end, volts in steps:
-        start = max(start, release[0] + 5e-9) + SETTLE
+    for start, end, volts in settled_plateaus(plot):
         frequency = {vco: phase.frequency(*phase.settled(*edges[vco], start, end)) for vco in edges}
         inputs.append(volts)
         values.append(frequency["p"] - frequency["n"])

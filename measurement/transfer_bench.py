@@ -3,10 +3,10 @@
 import numpy as np
 
 from . import report
-from .frequencies import SETTLE, differential
+from .frequencies import differential, settled_plateaus
 from .rawfile import transient
 from .transfer import endpoint_inl, span
-from .waveform import MeasurementError, average, plateaus
+from .waveform import MeasurementError, average
 
 INPUTS = 17
 TAIL = "i(@n.xcore.xgm.xout_{vco}.nsg13_lv_pmos[ids])"
@@ -15,10 +15,7 @@ TAIL = "i(@n.xcore.xgm.xout_{vco}.nsg13_lv_pmos[ids])"
 def tails(plot):
     """Both tail currents and the output devices' Vsd, averaged on each settled input plateau."""
     found = []
-    for start, end, volts in plateaus(plot.time, plot["v(srcp)"] - plot["v(srcn)"], 1e-4, 20e-9):
-        start = max(start, 10e-9) + SETTLE
-        if start >= end:
-            continue
+    for start, end, volts in settled_plateaus(plot):
         currents = {vco: abs(average(plot.time, plot[TAIL.format(vco=vco)], start, end)) for vco in ("p", "n")}
         vsd = {vco: average(plot.time, plot["v(vdda)"] - plot[f"v(xcore.itail_{vco})"], start, end) for vco in ("p", "n")}
         found.append((volts, currents, vsd))

@@ -10,7 +10,7 @@ from test_transfer_bench import stair_run
 
 def offset_run(tmp_path, levels, shift):
     """+0.4 V, then 0 V; VCO P runs shift Hz above VCO N's mirror image."""
-    vectors = stair_run(levels, lambda v: 700e6 + 500e6 * v + shift, lambda v: 700e6 - 500e6 * v, first=32e-9, each=30e-9)
+    vectors = stair_run(levels, lambda v: 700e6 + 500e6 * v + shift, lambda v: 700e6 - 500e6 * v, first=40e-9, each=30e-9)
     write_raw(tmp_path / "offset.raw", vectors)
 
 

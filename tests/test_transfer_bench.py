@@ -59,3 +59,13 @@ def test_transfer_needs_seventeen_inputs(tmp_path):
     write_raw(tmp_path / "transfer.raw", stair_run(levels, lambda v: 700e6 + 400e6 * v, lambda v: 700e6 - 400e6 * v))
     with pytest.raises(MeasurementError, match="17"):
         transfer_bench.measure(tmp_path)
+
+
+def test_bench_timing_of_forty_and_twenty_ns(tmp_path):
+    print("transfer: 40 ns on the first input and 20 ns on each step, as the bench runs")
+    levels = np.linspace(-0.4, 0.4, 17)
+    write_raw(tmp_path / "transfer.raw", stair_run(levels, lambda v: 700e6 + 400e6 * v, lambda v: 700e6 - 400e6 * v,
+                                                    first=40e-9, each=19e-9))
+    figures = transfer_bench.measure(tmp_path)
+    assert figures["span_mhz"] == pytest.approx(320, rel=0.002)
+    assert figures["inl_pct"] < 0.05

@@ -22,12 +22,38 @@ they were met.
 - **Charge dump into the folded nodes.** The pair's sources wake from vdda and parked the folded
   nodes at 0.75 V, so the cascodes stayed off until about 35 ns. The folded nodes are now held low
   until the release pulse ends.
-- **Output currents low.** The sinks sit at 0.15 to 0.2 V while their diode sits at 0.38 V, so they
-  gave 225 uA instead of 260 uA. The sink ratio, the rsil value (6.9 kOhm) and a 1:1 output mirror
-  were reset. The cost is current INL at slow, from 0.16% to 0.25%.
-- **Wake-up still slow (open).** The differential current reaches 0.1% of its final value after 24
-  to 29 ns, against 18 ns in the plan. The sink line's slow approach and ringing after the folded
-  node hold is released are the cause.
+- **Output currents low.** The sinks sat at 0.15 to 0.2 V while their diode sat at 0.38 V, so they
+  gave 225 uA instead of 260 uA, and the tail reference's drain sat far from the pair's sources. At
+  slow each output carried 79 uA at 0 V and 34 uA at -0.4 V, because the output is a difference of
+  sink and pair currents and magnified a sink error 2.4 to 5.8 times. The sink reference is now a
+  wide-swing cascode whose level resistor puts its drain at the folded-node voltage, and the tail
+  line is a cascoded copy of it.
+- **Transconductor power.** The first cut drew 0.87 mA at typical, of which 0.21 mA reached the
+  rings. It now draws 0.44 mA (tails 2 x 60 uA, folded branches 2 x 50 uA through a 16:33 output
+  mirror, one 20 uA line besides the pin current).
+- **Folded nodes above the replica at fast.** The replica cascode had only 0.1 to 0.2 V across it
+  while the main cascodes had 0.8 V, so the folded nodes sat 0.05 to 0.07 V high, the pair at
+  -0.4 V fell to 0.09 V Vsd, and current INL reached 0.46% at fast. The main cascodes now run at 1.7
+  times the replica's density, the sinks are 44 um in 4 um fingers, and the level resistor is 26 um
+  long.
+- **Folded nodes set too low.** A shorter level resistor fixed fast but put the sinks in triode at
+  slow, where the swing fell to +/-25 uA. The density offset above is the fix, not the resistor
+  alone.
+- **Unequal finger widths in a mirror.** 45 um sinks in 5 um fingers against a reference in 4 um
+  fingers gave 7% more current than 44 um in 4 um fingers, because the model depends on finger
+  width. Every mirror now uses one finger width.
+- **Kick on the cascode line.** While the folded nodes were held low, the kicked cascodes pulled the
+  mirror gates 80 mV too far, the outputs reached 350 uA and the ring supplies 1.0 V, and the
+  differential current settled only after 35 to 40 ns. The cascode line has no kick of its own and
+  follows the sink line through the level resistor.
+- **Slow tail line.** With l = 1 um tails the tail line carried about 1.5 pF on a 20 uA diode, a time
+  constant of 4 to 6 ns, and 0.1% came only after 40 ns. The tails are now l = 0.5 um (current INL
+  changed by less than 0.01%) with a 0.15/1 um kick. At slow the differential current is still
+  0.22% off at 20 ns (open); at typical 0.03%.
+- **Ring nearly stopped while the bias settled.** In the typical ring run of the first cut, ring P
+  nearly stopped from 8 to 16 ns: its ring supply rose to 0.84 V at 6.5 ns, fell to 0.44 V at 13 ns
+  and reached 0.65 V only by 52 ns, so ``ring_startup`` read 18 ns. With the transconductor above
+  it reads 7.7 ns at typical.
 
 ## Rings and tap buffers
 
@@ -47,6 +73,29 @@ they were met.
   from the A/B frequency mismatch, and one buffer's level shifter never switched because its gate
   drive is only the ring supply (0.63 V). The main inverters need more area and the level shifter a
   larger drive.
+
+- **A0's seed plate high after release.** A0's seed capacitor had its gate on the delayed release
+  edge, so its channel stayed inverted while B0's gate sat low like every other node's, and A0
+  carried about 0.2 fF more than the other nodes. The step error in the ring bench at typical was
+  1.74% with it and 0.94% with every plate at vdda after release.
+- **Seed edge too early.** The seed edge came about 150 ps after release, while the ring supply was
+  still near 0 V, so both rings left their rest point together and the first A-to-B delay was 3.4
+  steps from half a period. The seed edge is now made by a detector on the ring supply, and pushes
+  A0 up and B1 up together, both of which favour the anti-phase mode. In the typical ring run the
+  rings then ran in anti-phase from their first period.
+- **Seed detector fired twice.** While the transconductor settled, the ring supply dipped back below
+  the detector's trip (0.44 V at 13 ns) and the seed line fell again, leaving the A0 and B1 plates
+  low. The detector now holds its state until power-down.
+- **Seed capacitors in the extraction.** Magic gives a device whose source and drain are one net the
+  whole diffusion area of that net, so with the ring node on source and drain every seed device
+  doubled its node's junction area (1.83 against 0.10 um2). The seed devices now have their gate on
+  the ring node and their source and drain on the plate.
+- **First drawn rings.** The extracted rings carried 4.3 to 5.8 fF of wiring per node against the
+  1.5 fF estimate, and node-to-node coupling was uneven (0.87 fF between A3 and B3 of VCO P). The
+  frequencies fell by 15% and the step error in the ring bench at typical rose from 0.94% to 11.3%.
+  Equalising each node's load, with couplings weighted by the phase difference of the two nodes,
+  left a weighted spread of 0.6% but a step error of 7.2%, so that weighting does not describe the
+  steps: a coupling acts on a falling edge through what the other node does during that edge.
 
 ## Counters, latches and logic
 
