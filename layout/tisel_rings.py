@@ -22,7 +22,7 @@ TEXT = dict(m1=(8, 25), m2=(10, 25), m3=(30, 25), m4=(50, 25))
 GRID = 0.005
 PITCH = 0.42        # Metal2 track pitch in channels and the bus
 COLUMN = 1.3        # device column pitch
-RING_COLUMN = 1.13  # ring column pitch, widest Activ plus Act.b
+RING_COLUMN = 1.26  # ring column pitch, room for a grounded Metal2 line between pins
 NWELL_GAP = 1.8     # NW.b1, n-wells on different nets
 
 
@@ -253,6 +253,17 @@ def column(sheet, x, nmos, pmos, rows, channel):
             tie_gate(sheet, mos, rail_y, up=not lower)
 
 
+def merged(intervals):
+    """Overlapping intervals joined, in order."""
+    result = []
+    for left, right in sorted(intervals):
+        if result and left <= result[-1][1]:
+            result[-1][1] = max(result[-1][1], right)
+        else:
+            result.append([left, right])
+    return result
+
+
 def terminals(e):
     return {e['nets'][0], e['nets'][2]}
 
@@ -356,11 +367,12 @@ TRACK_PITCH = 0.9
 RISER_ORDER = ['a0', 'b4', 'b0', 'a4', 'b3', 'a1', 'a3', 'b2', 'b1', 'a2']
 
 # Trim plates, Metal3 over a grounded Metal2 plate, as heights in um. They were
-# set from the extraction so that every node sees the same load once each
-# coupling is weighted by the phase between the two nodes.
-TRIM = {'a0': 1.81, 'a1': 1.92, 'a2': 3.46, 'a3': 2.12, 'a4': 3.8, 'b0': 1.72, 'b1': 0.42, 'b2': 3.11, 'b3': 1.25, 'b4': 3.05}
-TRIM_WIDTH = 1.2
-TRIM_STRIP = 4.0
+# set on the ring_alone bench, from one run per node with 0.5 fF added, to null
+# the steps of both VCOs. Set them again after any change to the ring wiring,
+# because a node's load moves its steps by about 6% per fF.
+TRIM = {'a0': 2.61, 'a1': 3.17, 'a2': 3.89, 'a3': 3.23, 'a4': 3.86, 'b0': 1.95, 'b1': 2.22, 'b2': 4.05, 'b3': 0.4, 'b4': 1.99}
+TRIM_WIDTH = 1.8
+TRIM_STRIP = 4.6
 
 # split the VCO's own devices into cut switch, park and seed rows and start detector
 VCO_DEVICES = flatten('tisel_rings_vco')
@@ -378,7 +390,10 @@ DETECTOR_TRACKS = ['clamp', None, 'en', 'vr', 'seed', 'sense', None, 'hold']
 
 
 def ring_column(sheet, x, pmos, nmos, rows, tracks):
-    """A ring inverter, pmos below and nmos above, whose output strap and gate contact meet in the gap."""
+    """A ring inverter, pmos below and nmos above, whose output strap and gate contact meet in the gap.
+
+    Returns the pin stubs as (x, track y).
+    """
     lower = Mos(sheet, 'pmos', pmos[0], pmos[1], x, rows['ptop'], up=False)
     upper = Mos(sheet, 'nmos', nmos[0], nmos[1], x, rows['nbot'], up=True)
     for mos, spec, rail_y in ((lower, pmos, rows['vr_y']), (upper, nmos, rows['vss_y'])):
@@ -388,7 +403,7 @@ def ring_column(sheet, x, pmos, nmos, rows, tracks):
     if nmos[3] in RAIL_NETS:
         tie_gate(sheet, lower, rows['vr_y'], up=False)
         tie_gate(sheet, upper, rows['vss_y'], up=True)
-        return
+        return []
     assert nmos[3:] == pmos[3:], 'a ring column is one inverter'
 
     # join the drains across the gap
@@ -406,10 +421,13 @@ def ring_column(sheet, x, pmos, nmos, rows, tracks):
     sheet.via1(centre, rows['gap'])
 
     # take both pins to their tracks
+    stubs = []
     for net, pin_x in ((nmos[4], centre), (nmos[3], pad_x)):
         y = tracks.join(net, pin_x)
         sheet.box('m2', pin_x - 0.1, min(y, rows['gap']) - 0.145, pin_x + 0.1, max(y, rows['gap']) + 0.145, net)
         sheet.via2(pin_x, y)
+        stubs.append((pin_x, y))
+    return stubs
 
 
 def start_unit(sheet, x, node, rows):
@@ -496,13 +514,15 @@ def draw_vco():
         ]
         columns += slice_columns[::-1] if position % 2 else slice_columns
     columns.append(dummy)
+    stubs = []
     for i, (p, n) in enumerate(columns):
-        ring_column(sheet, x0 + RING_COLUMN * i, p, n, rows, tracks)
+        stubs += ring_column(sheet, x0 + RING_COLUMN * i, p, n, rows, tracks)
     ring_left = x0 - 0.5
     ring_right = x0 + RING_COLUMN * (len(columns) - 1) + 1.0
 
     # place the start units on the node risers, with dummies at both ends
-    risers = {net: snap(x0 + RING_COLUMN * (1 + 2 * i) + (RING_COLUMN + 0.285) / 2) for i, net in enumerate(RISER_ORDER)}
+    boundaries = [snap(x0 + RING_COLUMN * i + (RING_COLUMN + 0.285) / 2) for i in range(len(columns) - 1)]
+    risers = {net: boundaries[1 + 2 * i] for i, net in enumerate(RISER_ORDER)}
     for net, x in risers.items():
         start_unit(sheet, x, net, rows)
     start_left = min(risers.values()) - 0.85
@@ -606,6 +626,63 @@ def draw_vco():
     tap = {net: top - node_y for net in NODES}
     tracks.draw(sheet, NODES, layer='m3')
 
+    # Ring wires see each other only through grounded metal. A coupling moves a
+    # step by what the other node does during the edge, which no fixed load can
+    # stand in for, while a load to ground is the same at every phase.
+
+    # shield the tracks along the gap, and between lanes where two tracks overlap
+    shield_left, shield_right = ring_left - 0.3, ring_right - 0.3
+    sheet.box('m3', shield_left - 0.1, gap - 0.1, shield_right + 0.1, gap + 0.1)
+    for x in (shield_left, shield_right):
+        sheet.box('m3', x - 0.1, gap - 0.1, x + 0.1, vss_y + 0.2)
+        sheet.stack(x, vss_y)
+    lanes_y = sorted(set(tracks.y.values()))
+    lane_nets = {y: [net for net in NODES if tracks.y[net] == y] for y in lanes_y}
+    segments = []
+    for low, high in zip(lanes_y, lanes_y[1:]):
+        if low < gap < high:
+            continue
+        overlaps = []
+        for lower in lane_nets[low]:
+            for upper in lane_nets[high]:
+                left = max(tracks.span(lower)[0], tracks.span(upper)[0]) - 0.3
+                right = min(tracks.span(lower)[1], tracks.span(upper)[1]) + 0.3
+                if right > left + 1.2:
+                    overlaps.append([left, right])
+        for left, right in merged(overlaps):
+            segments.append(((low + high) / 2, max(left, shield_left), min(right, shield_right)))
+    for y, left, right in segments:
+        sheet.box('m3', left, y - 0.1, right, y + 0.1)
+
+    # shield pin stubs that run side by side with grounded Metal2 from the gap
+    reach = defaultdict(lambda: [0.0, 0.0])
+    for x in boundaries:
+        left = max((stub for stub in stubs if stub[0] < x), default=None)
+        right = min((stub for stub in stubs if stub[0] > x), default=None)
+        if left and right and (left[1] > gap) == (right[1] > gap):
+            side = int(left[1] > gap)
+            reach[x][side] = min(abs(left[1] - gap), abs(right[1] - gap)) + 0.3
+
+    # ground each Metal3 segment through a Metal2 post to the gap shield
+    for y, left, right in segments:
+        x = min((b for b in boundaries if left + 0.3 < b < right - 0.3), key=lambda b: abs(b - (left + right) / 2))
+        side = int(y > gap)
+        reach[x][side] = max(reach[x][side], abs(y - gap) + 0.2)
+    for x, (down, up) in sorted(reach.items()):
+        sheet.box('m2', x - 0.1, gap - max(down, 0.2), x + 0.1, gap + max(up, 0.2))
+        sheet.via2(x, gap)
+        for y, left, right in segments:
+            if left + 0.2 < x < right - 0.2 and gap - down < y < gap + up:
+                sheet.via2(x, y)
+
+    # shield the risers from each other above the lanes with grounded Metal4
+    xs = sorted(risers.values())
+    pitch = xs[1] - xs[0]
+    riser_shields = [xs[0] - pitch / 2] + [(left + right) / 2 for left, right in zip(xs, xs[1:])] + [xs[-1] + pitch / 2]
+    for x in riser_shields:
+        sheet.box('m4', x - 0.1, vss_y - 0.4, x + 0.1, top)
+        sheet.via3(x, strip + TRIM_STRIP - 0.3)
+
     # join the vss rail to the bus and to the plate under the trims
     y = bus.join('vss', 0.3)
     sheet.box('m1', 0.18, y - 0.2, 0.42, strip + 0.4)
@@ -614,9 +691,7 @@ def draw_vco():
     sheet.box('m2', 0.1, strip, start_right + 0.5, strip + TRIM_STRIP)
 
     # shield the trims from each other
-    xs = sorted(risers.values())
-    pitch = xs[1] - xs[0]
-    for x in [xs[0] - pitch / 2] + [(left + right) / 2 for left, right in zip(xs, xs[1:])] + [xs[-1] + pitch / 2]:
+    for x in riser_shields:
         sheet.box('m3', x - 0.1, strip + 0.1, x + 0.1, strip + TRIM_STRIP - 0.1)
         sheet.via2(x, strip + 0.3)
 
