@@ -5,12 +5,17 @@ import numpy as np
 from . import report, windows
 from .waveform import MeasurementError, crossings
 
+START = 1e-9
+
 
 def measure(folder):
     run = windows.Run(folder, "adc_restart.raw")
     enable = run.plot["v(enable)"]
+    # The zero-state start can leave enable near mid-rail for the first few ps, so edges
+    # before START are not counted.
     rises = crossings(run.plot.time, enable, run.level, "rise")
     falls = crossings(run.plot.time, enable, run.level, "fall")
+    rises, falls = rises[rises > START], falls[falls > START]
     if rises.size != 2 or falls.size != 1:
         raise MeasurementError(f"expected enable to rise, drop once and rise again, found {rises.size} rises and {falls.size} falls")
     dropped, restarted = falls[0], rises[1]

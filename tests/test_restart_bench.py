@@ -12,12 +12,14 @@ OPENS = (35.05e-9, 165.05e-9)
 DROP = (125.3e-9, 135.3e-9)
 
 
-def restart_run(folder, opens=OPENS, closed=(False, True), steps_off=0, unknown=0, drop=True):
+def restart_run(folder, opens=OPENS, closed=(False, True), steps_off=0, unknown=0, drop=True, start_glitch=False):
     """A run whose enable drops mid-window; the second window after the restart is logged."""
     time = np.arange(0, 370e-9, STEP)
     enable = np.where(time > 5.3e-9, 1.2, 0.0)
     if drop:
         enable[(time > DROP[0]) & (time < DROP[1])] = 0.0
+    if start_glitch:
+        enable[:3] = 0.6
     vectors = {"time": time, "v(vdda)": np.full(time.size, 1.2), "v(enable)": enable}
     sample = np.zeros(time.size)
     for start, close in zip(opens, closed):
@@ -74,3 +76,9 @@ def test_a_run_without_the_drop_fails(tmp_path):
     restart_run(tmp_path, drop=False)
     with pytest.raises(MeasurementError, match="drop once"):
         restart_bench.measure(tmp_path)
+
+
+def test_a_glitch_at_time_zero_is_not_an_edge(tmp_path):
+    print("adc_restart: enable starting near mid-rail for a few ps is not a drop")
+    restart_run(tmp_path, start_glitch=True)
+    assert restart_bench.measure(tmp_path)["code_error_lsb"] < 1.0
