@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup logic layout sim crossed test pytest signoff clean
+.PHONY: all setup logic layout sim deadband crossed test pytest signoff clean
 
 all: logic
 
@@ -38,6 +38,10 @@ $(BUILD)/gds/tisel_rings.gds: layout/tisel_rings.py cells/tisel_rings.sp
 # convert five DC inputs on the whole IP at typical and print the codes
 sim: setup logic
 	signoff sim $(CONFIG) adc_convert --corner typical | grep -E "code_|reversals|code_error|typical:"
+
+# convert a few mV around 0 V on the extracted rings, where the two VCOs could lock
+deadband: setup logic layout
+	TISEL_LEVELS=-0.005,-0.002,-0.001,0,0.001,0.002,0.005 signoff sim $(CONFIG) adc_convert --corner typical --out $(BUILD)/deadband | grep -E "code_|typical:"
 
 # run each block's bench once at the crossed corners, outside the sign-off
 CROSSED := slow_high_supply,fast_low_supply,fast_slow_passives,slow_fast_passives

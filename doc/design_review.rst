@@ -60,8 +60,9 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
      - A parked ring pulls the shared supply down, and with no seed both rings start in the same
        state, so a run without mismatch can oscillate in phase.
      - blocker
-     - Both rings are released together. Every ring node carries the same minimum NMOS gate
-       capacitor. A0's is kicked by a delayed release edge and B0's by its complement.
+     - Both rings are released together. Every ring node carries the same minimum NMOS as a seed
+       capacitor, gate on the node. The plates of A0 and B1 rise with an edge made when the ring
+       supply first passes one NMOS threshold, and every plate sits at vdda once running.
      - ``ring`` prints ``lock_ns`` and the first A0-to-B0 delay, without mismatch.
    * - R7
      - The analog enables came from the logic after the synchroniser, so the analog woke as the first
@@ -69,8 +70,8 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
      - major
      - ``enable`` reaches the transconductor, tails and rings through kit inverters (sg13g2_inv_4).
        The logic opens the first window on the edge after its two-flop synchroniser.
-     - ``adc_wake`` (enable 0.5 ns before an edge) and ``adc_convert`` (enable late in a phase). The
-       one-cycle enable drop on the whole IP (``adc_restart``) is not built yet.
+     - ``adc_wake`` (enable 0.5 ns before an edge), ``adc_convert`` (enable late in a phase) and
+       ``adc_restart`` (one-cycle enable drop in the middle of a window).
    * - R8
      - Behind an off header the switched rails and the outputs that follow them float.
      - major
@@ -81,7 +82,8 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
      - Wide current sources used as power-down cuts leak 1.8 to 3.1 uA at fast, 105 C.
      - major
      - Wide sources are held at Vds = 0 and each path is cut by a separate minimum-length switch.
-     - ``powerdown`` at fast prints ``idd_ua``. The table of each cut's current is not built yet.
+     - ``powerdown`` at fast prints ``idd_ua`` and the leakage of each transconductor branch and
+       cut (``leak_*_na``).
    * - R10
      - Held at vss in power-down, the ``ibias`` pin keeps sinking the bench's 20 uA.
      - major
@@ -105,10 +107,9 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
      - Run time rested on an estimate. If every run needs reltol 1e-4, ``adc_convert`` passes 25
        minutes.
      - minor
-     - Measured, see the CPU table in the README. The whole IP costs more than the plan assumed,
-       so ``adc_wake`` runs two windows, ``adc_convert`` keeps the five windows and its late-phase
-       enable, and the one-cycle enable drop moves to a bench of its own, ``adc_restart``, which is
-       not built yet. ``adc_convert`` is over 25 minutes.
+     - Measured, see the run-time table in the README. ``adc_wake`` runs two windows,
+       ``adc_convert`` runs its five levels as five processes side by side, and the one-cycle
+       enable drop has a bench of its own, ``adc_restart``.
      - The CPU table in the README.
    * - S1
      - With one ring chosen per code, a window where VCO P has no clear ring A counter and VCO N no
@@ -134,3 +135,67 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
      - The power row will take the logic's power from the routed netlist with its parasitics and
        the conversion run's activity. It stays pending until then.
      - Not built yet (flow and power).
+   * - D1
+     - At slow, -0.4 V, ring P ran with its supply at 0.66 V, but the tap buffer's level shifter,
+       whose pull-downs see only the ring swing, never flipped. The shifter tripped at a ring supply
+       of 0.66 to 0.72 V at ss, -20 C, and all ten mismatch samples at typical dropped edges.
+     - blocker
+     - A tap buffer whose pull-up is a mirrored copy of a current with the ring swing on its gate,
+       so its trip follows the ring supply and not vdda.
+     - ``ring`` at every corner and in its 10 samples, saving the ring supplies and one node of each
+       ring beside the buffer outputs.
+   * - D2
+     - The transconductor's mirrors took their references at other drain voltages than their
+       copies, so at slow each output carried 79 uA at 0 V and 34 uA at -0.4 V.
+     - major
+     - A wide-swing sink reference whose level resistor puts its drain at the folded-node voltage,
+       and a tail line that is a cascoded copy of it.
+     - ``transfer`` prints both tail currents at -0.4, 0 and +0.4 V and the smallest output Vsd.
+   * - D3
+     - Analog power was 1.544 mW at typical, 0.87 mA of it in the transconductor, and the ripple
+       counters would take the power row to 1.7 to 1.8 mW.
+     - blocker
+     - Transconductor at 0.44 mA: tails 2 x 60 uA, folded branches 2 x 50 uA into a 16:33 output
+       mirror, one 20 uA line besides the pin current.
+     - ``adc_wake`` prints ``analog_power_mw`` and each transconductor branch (``gm_*_ua``). The
+       power row waits for the logic's power.
+   * - D4
+     - ``ring`` and ``transfer`` held the count gate low, so the counted taps carried stopped
+       dividers, and the ring bench saved no ring node.
+     - major
+     - The count gate is held open in ``ring``, ``transfer`` and ``offset``, and the ring supplies
+       and one node of each ring are saved.
+     - ``ring`` and ``transfer`` at every corner.
+   * - D5
+     - A0's seed plate stayed high after release while the others sat low, about 0.2 fF more on A0.
+     - major
+     - Every seed plate sits at vdda once running, see R6.
+     - ``ring`` at typical: 0.94% against 1.74% on the schematic.
+   * - D6
+     - Two VCOs side by side near 0 V pull each other into lock through a fraction of a fF.
+     - major
+     - Rings A and B interleaved within each VCO, the two VCOs mirrored halves behind a grounded
+       shield with their own ring supplies and ground routing. Every ring wire is shielded from the
+       other ring wires of its VCO, and trim plates equalise the node loads.
+     - The extraction has no capacitance between a node of VCO P and a node of VCO N.
+       ``ring_alone`` in ``signoff/tisel_rings.toml`` holds the drawn rings' steps. The make target
+       that runs the extracted core at a few mV around 0 V is not built yet.
+   * - D7
+     - ``ring_startup`` was 18.0 ns at typical, and the first A-to-B delay 3.4 steps from half a
+       period, because the seed came before the rings could respond and the bias woke slowly.
+     - major
+     - A seed timed from the ring supply (R6) and a transconductor that settles in 10 ns at typical.
+     - ``ring`` prints ``lock_ns`` and ``ab_first_delay_error_steps`` at every corner.
+   * - D8
+     - Count gate and sample lines leave kit buffers on ``vddd`` and drive PMOS gates on ``vdda``.
+     - major
+     - ``vddd`` comes from the same rail as ``vdda`` and stays within 50 mV of it (ports table).
+     - One ``adc_wake`` run at typical with ``vdda`` 1.32 V and ``vddd`` 1.27 V.
+   * - D9
+     - A clean-clone sign-off took 175 CPU minutes and 50 to 78 minutes on 8 cores, with
+       ``adc_convert`` alone about 40 minutes.
+     - major
+     - ``ring`` holds one full-scale input for 44 ns, ``transfer`` steps every 20 ns after a side-by-side
+       reading of the longer run, ``adc_convert`` runs its five levels side by side, and the logic is
+       simulated only in the whole-IP benches.
+     - The run-time table in the README.

@@ -16,6 +16,18 @@ DECK = Path("benches/adc_convert.sp")
 RAW = "adc_convert.raw"
 
 
+def levels():
+    """The input levels in volts: the five of the bench, or those listed in TISEL_LEVELS."""
+    words = os.environ.get("TISEL_LEVELS", "").replace(",", " ").split()
+    try:
+        chosen = tuple(float(word) for word in words) or LEVELS
+    except ValueError:
+        raise MeasurementError(f"TISEL_LEVELS must list volts, not {os.environ['TISEL_LEVELS']!r}") from None
+    if list(chosen) != sorted(chosen):
+        raise MeasurementError("TISEL_LEVELS must rise")
+    return chosen
+
+
 def level_folder(folder, index):
     return folder / f"level_{index}"
 
@@ -28,7 +40,7 @@ def deck(root, header, netlist, level):
     body, count = re.subn(r"(?m)^\.param level=\S+$", f".param level={level}", body)
     if count != 1:
         raise MeasurementError(f"{DECK} must hold exactly one '.param level=' line")
-    return f"{title} at {level:+.1f} V\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
+    return f"{title} at {level:+.4f} V\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
 
 
 def simulate(folder):
@@ -43,7 +55,7 @@ def simulate(folder):
 
     # start every level
     runs = []
-    for index, level in enumerate(LEVELS):
+    for index, level in enumerate(levels()):
         place = level_folder(folder, index)
         place.mkdir(parents=True, exist_ok=True)
         link = place / "cosim.vvp"
@@ -52,7 +64,7 @@ def simulate(folder):
         (place / "run.sp").write_text(deck(root, header, netlist, level))
         with open(place / "run.log", "w") as log:
             runs.append(subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT))
-        print(f"adc_convert: started {level:+.1f} V in {place}", file=sys.stderr)
+        print(f"adc_convert: started {level:+.4f} V in {place}", file=sys.stderr)
 
     # wait for all of them
     failed = []
@@ -61,8 +73,8 @@ def simulate(folder):
         process.wait()
         log = (place / "run.log").read_text(errors="replace")
         if process.returncode != 0 or not (place / RAW).is_file() or re.search(r"(?i)timestep too small|simulation\(s\) aborted|^error", log, re.M):
-            failed.append(f"{LEVELS[index]:+.1f} V (see {place / 'run.log'})")
-        print(f"adc_convert: {LEVELS[index]:+.1f} V finished with status {process.returncode}", file=sys.stderr)
+            failed.append(f"{levels()[index]:+.4f} V (see {place / 'run.log'})")
+        print(f"adc_convert: {levels()[index]:+.4f} V finished with status {process.returncode}", file=sys.stderr)
     if failed:
         raise MeasurementError(f"ngspice failed at {', '.join(failed)}")
     return folder
@@ -70,16 +82,16 @@ def simulate(folder):
 
 def measure(folder):
     codes, errors, unknown = [], [], 0
-    for index, level in enumerate(LEVELS):
+    for index, level in enumerate(levels()):
         place = level_folder(folder, index)
         run = windows.Run(place, RAW)
         volts = float(np.mean(run.plot["v(srcp)"] - run.plot["v(srcn)"]))
-        if abs(volts - level) > 1e-3:
-            raise MeasurementError(f"{place} ran at {volts:+.3f} V, not {level:+.1f} V")
+        if abs(volts - level) > 1e-4:
+            raise MeasurementError(f"{place} ran at {volts:+.4f} V, not {level:+.4f} V")
         if not run.rows:
             raise MeasurementError(f"{place} holds no complete window")
         if run.rows[0]["code"] is None:
-            raise MeasurementError(f"the window at {level:+.1f} V has an unknown code")
+            raise MeasurementError(f"the window at {level:+.4f} V has an unknown code")
         codes.append(run.rows[0]["code"])
         errors.append(float(np.max(run.errors)))
         unknown += windows.unknown_cycles(place / "ctrl_unknown.log")

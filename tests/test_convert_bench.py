@@ -87,7 +87,7 @@ def test_a_run_at_the_wrong_level_fails(tmp_path):
         (place / name).unlink()
     place.rmdir()
     level_run(place, -0.2, ran_at=0.2)
-    with pytest.raises(MeasurementError, match="not -0.2 V"):
+    with pytest.raises(MeasurementError, match="not -0.2000 V"):
         convert_bench.measure(tmp_path)
 
 
@@ -110,3 +110,15 @@ def test_deck_sets_the_level_once(tmp_path):
     assert ".param level=0.2\n" in text
     assert text.count(".param level=") == 1
     assert "./cosim.vvp" in text and "$ROOT" not in text
+
+
+def test_levels_from_the_environment(monkeypatch):
+    print("adc_convert: TISEL_LEVELS picks the levels of a dead-band run")
+    monkeypatch.setenv("TISEL_LEVELS", "-0.005,-0.002,0,0.002,0.005")
+    assert convert_bench.levels() == (-0.005, -0.002, 0.0, 0.002, 0.005)
+    monkeypatch.setenv("TISEL_LEVELS", "0.002,-0.002")
+    with pytest.raises(MeasurementError, match="rise"):
+        convert_bench.levels()
+    monkeypatch.setenv("TISEL_LEVELS", "0,a")
+    with pytest.raises(MeasurementError, match="volts"):
+        convert_bench.levels()
