@@ -4,6 +4,7 @@ CONFIG := signoff/tisel.toml
 BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all setup logic layout sim deadband crossed test pytest signoff clean

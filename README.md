@@ -96,24 +96,43 @@ ring has a trusted counter, otherwise from ring B (B0, else B2), and the code is
 the two VCOs' steps. A latched pattern decodes to the position p whose tap is low while the tap at
 p+1 is high. Where a pattern has several such boundaries, the one nearest to a clean pattern wins.
 
+## Ring core layout
+
+`layout/tisel_rings.py` reads the devices of `cells/tisel_rings.sp` and draws both VCOs with the
+kit's PCells. Within a VCO, stage k of ring A, the latch pair and stage k of ring B share a slice,
+and the slices are folded in the order 0, 4, 1, 3, 2 so that no ring wire is long. The two VCOs are
+one drawn cell placed twice, mirrored about a grounded shield, each with its own ring supply and
+ground. Every ring wire is shielded from the other ring wires of its VCO by grounded metal, and a
+Metal3 trim plate on each node brings every node to the same capacitance to fixed nets, because
+couplings between ring nodes that move at different phases make the steps uneven. The trim heights
+(`TRIM` in the script) were set from the `ring_alone` bench and must be set again after any change
+to the wiring. The GDS is built by `make layout` and never committed.
+
+The ring core is judged twice: `signoff/tisel_rings.toml` (kind analog) holds its DRC, LVS,
+extraction and the `ring_step` row of its own `ring_alone` bench, and every bench of
+`signoff/tisel.toml` simulates the extracted rings.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | the analog leaves, one hand-written SPICE subcircuit each |
+| `layout/tisel_rings.py` | the klayout.db script that draws the ring core with the kit's PCells |
 | `netlists/tisel_core.sp` | the analog core: the leaves with the kit buffers on enable, clock, count gate and sample |
 | `netlists/tisel_top.sp` | the whole IP: the core, the bridges and `tisel_ctrl` in d_cosim |
 | `rtl/tisel_ctrl.sv` | the conversion logic; `rtl/tisel_ctrl_cosim.sv` wraps it for d_cosim and logs each window |
 | `benches/` | the ngspice benches |
 | `measurement/` | the Python measurements that the benches' post scripts run |
-| `tests/` | pytest tests of the measurements, and an Icarus bench of the decoder |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | the design review table and the design failures |
+| `tests/` | pytest tests of the measurements, an Icarus bench of the decoder, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (`tisel.toml` for the converter, `tisel_rings.toml` for the drawn ring core), the locked limits and the pending list |
+| `corners/crossed.toml` | the crossed corners, run by hand with `make crossed` |
+| `doc/` | the design review table, the design failures and the crossed-corner results |
 
 ## Set-up and use
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the
-IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the project's sign-off tool.
+IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in the interpreter that `$PYTHON_EXE`
+names, Python 3 with venv, and `signoff`, the project's sign-off tool.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which lists each open row with its
 reason and each part that is not built yet.
@@ -123,13 +142,16 @@ Set up once:
 ```
 make setup     # numpy, scipy, pytest and matplotlib in build/venv
 make logic     # tisel_ctrl compiled for d_cosim, and checked in Yosys
+make layout    # build/gds/tisel_rings.gds, drawn from the schematic's devices
 ```
 
 Then:
 
 ```
-make test      # pytest, then signoff run signoff/tisel.toml
-make sim       # the whole IP at typical: codes of five DC inputs
+make test      # pytest, then signoff run on both configurations
+make sim       # the whole IP at typical: codes of five DC inputs, as five parallel runs
+make deadband  # the same at 0, +/-1, +/-2 and +/-5 mV, where the two VCOs could lock
+make crossed   # each block's bench once at the crossed corners
 ```
 
 While you work on one bench, run it at one corner:

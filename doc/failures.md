@@ -50,6 +50,12 @@ they were met.
   constant of 4 to 6 ns, and 0.1% came only after 40 ns. The tails are now l = 0.5 um (current INL
   changed by less than 0.01%) with a 0.15/1 um kick. At slow the differential current is still
   0.22% off at 20 ns (open); at typical 0.03%.
+- **Span at slow on the drawn rings.** The shielded wiring of the drawn rings (about 9.5 fF per node)
+  lowered the ring frequencies by about 30%, and the span at slow came to 320 MHz against the
+  360 MHz design target (limit 300 MHz). A variant with 100 uA pair tails, a 49:20 output mirror and
+  tails of 50 to 150 uA at slow gave 375 MHz and 0.39% INL at slow, but its differential current was
+  still 0.73% off at 20 ns at slow against 0.21% for the design in use, because kicks sized for its
+  larger bias lines overshoot where the release pulse is longest. It is not taken yet (open).
 - **Ring nearly stopped while the bias settled.** In the typical ring run of the first cut, ring P
   nearly stopped from 8 to 16 ns: its ring supply rose to 0.84 V at 6.5 ns, fell to 0.44 V at 13 ns
   and reached 0.65 V only by 52 ns, so ``ring_startup`` read 18 ns. With the transconductor above
@@ -69,11 +75,22 @@ they were met.
   The output is now taken from the node that the NMOS pulls down.
 - **A buffer node floated in power-down.** The first stage's output sat near 0.4 V once the ring
   supply was clamped. It has its own pull-down.
-- **Mismatch (open).** At 60 uA in three mismatch samples the step error at the ring nodes reached 21%,
-  from the A/B frequency mismatch, and one buffer's level shifter never switched because its gate
-  drive is only the ring supply (0.63 V). The main inverters need more area and the level shifter a
-  larger drive.
-
+- **Tap buffer never switched at the low end.** Its cross-coupled shifter fought full-vdda pull-ups
+  with NMOS gates at the ring swing, so it needed a ring supply of 0.70 to 0.74 V at slow, and at
+  slow, -0.4 V, ring P ran at 0.66 V with no edge reaching a latch. The buffer's pull-up is now a
+  cut PMOS mirror fed by an NMOS with the ring node on its gate, with a trickle keeper, so it follows
+  the ring down to 0.50 V at slow whatever vdda is. Its trip at three sigma of its own devices is
+  about 0.57 V at ss, -20 C (open against the 0.55 V aimed at).
+- **Untimed edge lost at 0.55 V, slow.** With a 0.13 um first-stage NMOS, its output fell too
+  slowly and the pull-down held the shifter node against the mirror. That NMOS is now l = 0.15 um.
+- **Larger pull-down slowed the ring.** A 1.0 um pull-down doubled the charge each buffer draws from
+  the ring supply and cut the typical frequencies by 9.5%. It is 0.8 um, costing about 8%.
+- **Mismatch (open).** The first buffer dropped edges in every mismatch sample at the low end. With
+  the new buffer no edge is lost, but samples 1 and 2 of the ring bench at typical gave 38.9% and
+  26.1% against 15%: VCO P at its lowest current alternates by 15 to 24% between ring A and ring B
+  edges, which is the rings' own A/B frequency mismatch pulled in by minimum-size latches (design
+  review R11), and the buffers add about 5 to 10% rms. The main inverters need more area against
+  mismatch, which costs frequency and so span.
 - **A0's seed plate high after release.** A0's seed capacitor had its gate on the delayed release
   edge, so its channel stayed inverted while B0's gate sat low like every other node's, and A0
   carried about 0.2 fF more than the other nodes. The step error in the ring bench at typical was
