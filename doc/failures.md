@@ -142,11 +142,11 @@ they were met.
 
 ## Whole converter
 
-- **Slow corner does not convert (open).** At slow, 1.08 V, -20 C the transconductor delivers about
-  75 uA per tail at 0 V against 100 uA at typical, so the low tail at full scale falls near 33 uA.
-  There the ring starts late (VCO P after 49 ns at -0.4 V) or stops (VCO N above +0.2 V), and the
-  transfer, ring and wake benches find no comb edges. The tail currents must track the ring across
-  corners, from a bias that follows the ring's threshold or a larger share of the tail in the rings.
+- **Slow corner did not convert.** At slow, 1.08 V, -20 C the ring ran, but the tap buffers' level
+  shifters never flipped at a ring supply of 0.66 V, so no comb edge reached a latch. It was first
+  booked against the transconductor, whose tails were also low there. With the new tap buffer and
+  transconductor, ``adc_wake`` at slow gives a first-window error of 0.087% of full scale, 0.77 LSB
+  of code truth and no decoder disagreement.
 
 - **Lost count at the window close.** In the fifth window of ``adc_convert`` at typical, VCO P
   closed at position 1, one step after A0 fell, and the ring A decoder trusted A0. The divider had
