@@ -23,48 +23,43 @@ are equal whatever the rise and fall delays are.
 
 ## Results
 
-Every figure is from the schematic, with estimated wire loads, in the run named beside it. Runs
-marked CI come from `signoff run` on commit 41d8437 in a clean clone. Runs marked sim come from
-`signoff sim` of the same deck and cells: fe3d8b2 for `transfer` and the first `adc_convert` run,
-00500a9 (the decoder as it is now) for `adc_wake`, and 875346c for `powerdown`. The whole-IP runs had
-not finished in the CI run when this table was written. A row marked open stands in `signoff/pending` with its reason.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 7aed7eb (`signoff run` on
+both configurations), unless the Run column names another. The source "extracted rings" means the
+drawn ring core with its extracted capacitance and every other block as its schematic with
+estimated wire loads; "model" does not occur yet, because the real-number model is not built. A row
+marked open stands in `signoff/pending` with its reason.
 
-| Row | Limit | Figure | Corner | Run | State |
-|---|---|---|---|---|---|
-| phase_step | at most 15% | 2.25% | typical | CI | open: no steps at slow |
-| phase_step | | 2.01% | fast | CI | |
-| phase_step_mismatch | at most 15%, 10 samples | not measured | typical | CI | open: a tap buffer misses edges |
-| ring_startup | at most 20 ns | 18.0 ns | typical | CI | open: no lock at slow |
-| ring_startup | | 14.9 ns | fast | CI | |
-| tuning_span | at least 300 MHz at slow | not measured | slow | sim | open: VCO N stops |
-| tuning_span | (slow only) | 405 MHz, 330 MHz | typical, fast | sim | |
-| raw_inl | at most 3% | 0.44% | typical | sim | open: not measured at slow |
-| raw_inl | | 0.25% | fast | sim | |
-| raw_inl_stretch | at most 1% (stretch) | 0.44% | typical | sim | |
-| offset | 3 sigma (stretch) | not run | typical | | bench out of the run |
-| noise | estimate from .noise (stretch) | 238 uV | typical | CI | |
-| noise | | 173 uV, 332 uV | slow, fast | CI | |
-| wake_code | at most 1% | 0.14% | typical | sim | open: not measured at slow |
-| wake_code | | 0% | fast | sim | |
-| code_truth | at most 1.5 LSB | 0.82 LSB | typical | sim | open: not measured at slow |
-| code_truth | | 0.68 LSB | fast | sim | |
-| code_truth_typical | at most 1.5 LSB | 0.75 LSB | typical | sim 00500a9 | met |
-| monotonic | 0 reversals | 0 | typical | sim 00500a9 | met |
-| decoders_agree | 0 | 0 | typical, fast | sim | open: not measured at slow |
-| power | at most 1.6 mW | 1.544 mW analog only | typical | sim | open: logic power not added |
-| pd_current | at most 2 uA at fast | 1.17 uA | fast | sim | met |
-| pd_floating | 0 nodes | 0 | every corner | sim | met |
-| logic_leakage | reported (stretch) | 0.001 uA | typical | sim | kit buffers on vddd only |
-| model_sndr, model_sndr_stretch, model_match | 52 dB, 55 dB, 1% of span | | slow; every corner | | open: no model |
-| logic_bench, logic_reset | 0, 0 | | | | open: no bench around the model |
-| flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | | | | open: no flow script |
+| Row | Limit | Figure | Corner | Source | Run | State |
+|---|---|---|---|---|---|---|
+| phase_step | at most 15% | 1.05%, 1.32%, 0.87% | typical, slow, fast | extracted rings | CI | met |
+| phase_step_mismatch | at most 15% in each of 10 samples | 27.7% worst, 11.7% best | typical | extracted rings | CI | open: ring A/B mismatch |
+| ring_startup | at most 20 ns | 9.2, 10.0, 6.3 ns | typical, slow, fast | extracted rings | CI | met |
+| ring_step (ring core alone) | at most 15% | 0.42%, 0.81%, 0.45% | typical, slow, fast | extracted | CI | met |
+| tuning_span | at least 300 MHz at slow | 320 MHz | slow | extracted rings | CI | met |
+| tuning_span (for reference) | | 335, 326 MHz | typical, fast | extracted rings | CI | |
+| raw_inl | at most 3% | 0.077%, 0.112%, 0.036% | typical, slow, fast | extracted rings | CI | met |
+| raw_inl_stretch | at most 1% (stretch) | as raw_inl | every corner | extracted rings | CI | met |
+| offset | 3 sigma of 10 samples (stretch) | -9.1% to +9.7% of full scale (mean +0.27%, sigma 3.14%); samples from -6.3% to +4.4% | typical | extracted rings | CI | reported |
+| noise | estimate from .noise (stretch) | 286, 273, 352 uV | typical, slow, fast | schematic | CI | reported |
+| wake_code | at most 1% | 0.083%, 0.087%, 0.085% | typical, slow, fast | extracted rings | CI | met |
+| code_truth | at most 1.5 LSB | 0.53, 0.77, 0.51 LSB | typical, slow, fast | extracted rings | CI | met |
+| decoders_agree | 0 | 0 | every corner | extracted rings | CI | met |
+| code_truth_typical | at most 1.5 LSB | 0.54 LSB | typical | extracted rings | CI | met |
+| monotonic | 0 reversals | 0 | typical | extracted rings | CI | met |
+| restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.51 LSB | typical | extracted rings | CI | met |
+| power | at most 1.6 mW | analog only: 0.93 mW | typical | extracted rings | CI | open: logic power not added |
+| pd_current | at most 2 uA at fast | 1.25 uA | fast | extracted rings | CI | met |
+| pd_floating | 0 nodes | 0 | every corner | extracted rings | CI | met |
+| logic_leakage | reported (stretch) | 0.21 uA | fast | extracted rings | CI | kit buffers on vddd only |
+| model_sndr, model_sndr_stretch, model_match | 52 dB, 55 dB, 1% of span | | slow; every corner | | | open: no model |
+| logic_bench, logic_reset | 0, 0 | | | | | open: no bench around the model |
+| flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | | | | | open: no flow script |
 
-At typical the five DC inputs of `adc_convert` gave codes -732, -360, 1, 359 and 732, in order,
-in the run of 00500a9. In the run of fe3d8b2, before the decoder change, the fifth window VCO P's A0 counter lost one count at the window close, so that code was 10 steps
-low (722, 9.68 LSB against the taps) and the two decoders of VCO P disagreed there. The decoder
-now prefers counters that are settled at both window edges (`doc/failures.md`).
-The analog power of 1.54 mW at typical covers vdda and the `ibias` pin; the kit buffers on vddd add
-0.013 mW, and the logic in d_cosim is not counted.
+At typical the five DC inputs of `adc_convert` gave codes -604, -301, 0, 301 and 604, in order. The
+analog power of 0.93 mW at typical covers vdda and the `ibias` pin, of which the transconductor takes
+0.44 mA; the kit buffers on vddd add 0.011 mW, and the logic in d_cosim is not counted. The drawn ring
+core is 3057 um2, and its extraction holds no capacitance between a node of VCO P and a node of VCO N.
+The crossed corners are in `doc/crossed_corners.md`.
 
 ## Ports
 
@@ -95,6 +90,16 @@ one before is taken. Each VCO takes its steps from ring A (A0, else A2) when tha
 ring has a trusted counter, otherwise from ring B (B0, else B2), and the code is the difference of
 the two VCOs' steps. A latched pattern decodes to the position p whose tap is low while the tap at
 p+1 is high. Where a pattern has several such boundaries, the one nearest to a clean pattern wins.
+
+## Start-up and power-down
+
+When `enable` rises, a release pulse of 5 to 8 ns kicks the transconductor's sink and tail bias
+lines, and its folded nodes are held low until the pulse ends. Each VCO's ring supply rises with its
+tail current, and when it first passes about one NMOS threshold a detector on that supply raises the
+seed plates of A0 and B1, which starts the two rings in anti-phase. The detector holds its state
+until power-down, because the supply can dip while the bias settles. In power-down every wide
+current source sits at Vds = 0 behind a minimum-length cut, the `ibias` pin is opened, the ring
+supplies are clamped to `vss` and every node is held at a rail.
 
 ## Ring core layout
 
@@ -162,21 +167,32 @@ signoff sim signoff/tisel.toml ring --corner typical
 
 ## Run time
 
-Each run is one ngspice process on one thread. The minutes below are wall time on this 8-core
-machine while other runs shared it, so a run alone is faster. The figures name the runs they come
-from; the plan's estimates are replaced by them.
+Each run is one ngspice process on one thread. The minutes below are the wall time of each run in
+the clean-clone `.ci/run` on commit 7aed7eb, on this 8-core machine with 8 to 14 processes sharing
+it, so a run alone is faster (a ring run alone took 2.1 to 3.4 minutes).
 
-| Bench | Simulated | Minutes | Measured in |
+| Bench | Simulated | Runs | Minutes each |
 |---|---|---|---|
-| `ring` (core, three inputs) | 120 ns | 5.4 to 8.5 | CI, 13 runs, 8 at a time |
-| `transfer` (core, 17 inputs) | 461 ns | 16 to 24 | sim at three corners, 7 to 19 runs at a time |
-| `noise` | .noise | under 0.1 | CI |
-| `powerdown` (two cores) | 102.5 ns | 0.7 to 0.9 | sim at three corners |
-| `adc_wake` (whole IP, two windows) | 430 ns | 19 to 30 | sim at three corners, 4 runs at a time |
-| `adc_convert` (whole IP, five windows) | 1040 ns | 87 | sim at typical, 4 to 19 runs at a time |
+| `ring` (core, one full-scale input) | 44 ns | 3 corners and 10 samples | 3.3 to 5.6 |
+| `offset` (core, full scale then zero) | 60 ns | 10 samples | 3.7 to 5.3 |
+| `transfer` (core, 17 inputs) | 360 ns | 3 corners | 27 to 45 |
+| `noise` | .noise | 3 corners | under 0.1 |
+| `powerdown` (two cores) | 102.5 ns | 3 corners | 1.0 to 1.1 |
+| `adc_wake` (whole IP, two windows) | 430 ns | 3 corners | 37 to 58 |
+| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 30 for the five |
+| `adc_restart` (whole IP, enable dropped for a cycle) | 370 ns | typical | 40 |
+| `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | about 1 |
 
-The core costs about 2.5 s of CPU per simulated ns at typical, and the whole IP about twice that,
-because any XSPICE bridge in a netlist doubles the number of time points. `adc_convert` is over the
-plan's 25 minutes for one run and sets the length of the whole sign-off run, about 90 to 110
-minutes on 8 cores. The `offset` bench, which reran the
-ring deck 13 times, is out of the run until the core is cheaper.
+The sign-off of `signoff/tisel.toml` took 75 minutes of the run's 79, against a target of 45 minutes
+on 8 cores, and about 400 CPU minutes against a target of 240 (the sum of the runs' minutes above
+is larger, because they shared the cores), so on a 2-core machine it would run for about
+three hours, past CI's 120 minutes. Both targets are open. The whole IP costs 4 to 7 s of CPU per simulated ns against about 3 s for
+the core, because ngspice reduces the transient error tolerance (trtol) to 1 whenever an XSPICE
+instance is in the netlist, as each whole-IP log says ("Reducing trtol to 1 for xspice 'A'
+devices"). The benches keep ngspice's handling and cut what they simulate instead: `ring` holds one
+input that puts one VCO at its lowest and the other at its highest current, `transfer` steps every
+20 ns, which moved its INL by 0.0014% of full scale and its span by 0.1 MHz against the 26 ns steps
+in a reading of the same typical run, and the logic is simulated only in the whole-IP benches. The
+longest runs are `adc_wake` at fast and `transfer` at fast, where the VCOs are fastest. `make sim`
+starts the same five processes as `adc_convert`; it was not timed alone in this session, and in the
+CI run the five took 30 minutes while sharing the machine, against a target of 15 minutes (open).

@@ -86,10 +86,11 @@ they were met.
 - **Larger pull-down slowed the ring.** A 1.0 um pull-down doubled the charge each buffer draws from
   the ring supply and cut the typical frequencies by 9.5%. It is 0.8 um, costing about 8%.
 - **Mismatch (open).** The first buffer dropped edges in every mismatch sample at the low end. With
-  the new buffer no edge is lost, but samples 1 and 2 of the ring bench at typical gave 38.9% and
-  26.1% against 15%: VCO P at its lowest current alternates by 15 to 24% between ring A and ring B
+  the new buffer no edge is lost, but the ring bench's 10 samples at typical gave 11.7% to 27.7%
+  against 15% on the drawn rings (CI on 7aed7eb). In samples 1 and 2, run on the schematic rings
+  before the layout, VCO P at its lowest current alternated by 15 to 24% between ring A and ring B
   edges, which is the rings' own A/B frequency mismatch pulled in by minimum-size latches (design
-  review R11), and the buffers add about 5 to 10% rms. The main inverters need more area against
+  review R11), and the buffers added about 5 to 10% rms. The main inverters need more area against
   mismatch, which costs frequency and so span.
 - **A0's seed plate high after release.** A0's seed capacitor had its gate on the delayed release
   edge, so its channel stayed inverted while B0's gate sat low like every other node's, and A0
