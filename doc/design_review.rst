@@ -178,8 +178,8 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
        shield with their own ring supplies and ground routing. Every ring wire is shielded from the
        other ring wires of its VCO, and trim plates equalise the node loads.
      - The extraction has no capacitance between a node of VCO P and a node of VCO N.
-       ``ring_alone`` in ``signoff/tisel_rings.toml`` holds the drawn rings' steps. The make target
-       that runs the extracted core at a few mV around 0 V is not built yet.
+       ``ring_alone`` in ``signoff/tisel_rings.toml`` holds the drawn rings' steps. ``make deadband``
+       runs the extracted core at 0, +/-1, +/-2 and +/-5 mV, and has not been run yet.
    * - D7
      - ``ring_startup`` was 18.0 ns at typical, and the first A-to-B delay 3.4 steps from half a
        period, because the seed came before the rings could respond and the bias woke slowly.
@@ -190,7 +190,7 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
      - Count gate and sample lines leave kit buffers on ``vddd`` and drive PMOS gates on ``vdda``.
      - major
      - ``vddd`` comes from the same rail as ``vdda`` and stays within 50 mV of it (ports table).
-     - One ``adc_wake`` run at typical with ``vdda`` 1.32 V and ``vddd`` 1.27 V.
+     - One ``adc_wake`` run at typical with ``vdda`` 1.32 V and ``vddd`` 1.27 V, not run yet.
    * - D9
      - A clean-clone sign-off took 175 CPU minutes and 50 to 78 minutes on 8 cores, with
        ``adc_convert`` alone about 40 minutes.
