@@ -54,8 +54,9 @@ def simulate(folder):
         raise MeasurementError(f"{logic} is missing; run make logic")
 
     # start every level
+    chosen = levels()
     runs = []
-    for index, level in enumerate(levels()):
+    for index, level in enumerate(chosen):
         place = level_folder(folder, index)
         place.mkdir(parents=True, exist_ok=True)
         link = place / "cosim.vvp"
@@ -68,13 +69,13 @@ def simulate(folder):
 
     # wait for all of them
     failed = []
-    for index, process in enumerate(runs):
+    for index, (level, process) in enumerate(zip(chosen, runs)):
         place = level_folder(folder, index)
         process.wait()
         log = (place / "run.log").read_text(errors="replace")
         if process.returncode != 0 or not (place / RAW).is_file() or re.search(r"(?i)timestep too small|simulation\(s\) aborted|^error", log, re.M):
-            failed.append(f"{levels()[index]:+.4f} V (see {place / 'run.log'})")
-        print(f"adc_convert: {levels()[index]:+.4f} V finished with status {process.returncode}", file=sys.stderr)
+            failed.append(f"{level:+.4f} V (see {place / 'run.log'})")
+        print(f"adc_convert: {level:+.4f} V finished with status {process.returncode}", file=sys.stderr)
     if failed:
         raise MeasurementError(f"ngspice failed at {', '.join(failed)}")
     return folder

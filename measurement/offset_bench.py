@@ -13,7 +13,7 @@ def measure(folder):
         raise MeasurementError(f"expected a full-scale input and zero, found {inputs.size} DC inputs")
     figures = {"offset_pct": offset_share(inputs, values)}
     for volts, value in zip(inputs, values):
-        figures[f"fd_{volts:+.1f}_mhz".replace("+", "p").replace("-", "m").replace(".", "")] = float(value) / 1e6
+        figures[f"fd_{report.volts_label(volts)}_mhz"] = float(value) / 1e6
     return figures
 
 

@@ -8,6 +8,11 @@ from .rawfile import RawError
 from .waveform import MeasurementError
 
 
+def volts_label(volts):
+    """A figure name's part for an input level: -0.4 V becomes m04."""
+    return f"{volts:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")
+
+
 def run_folder():
     """The bench's run folder: the first argument, else $SIGNOFF_DIR."""
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")

@@ -27,10 +27,10 @@ def measure(folder):
         if opened < dropped < row["time_ps"] * 1e-12:
             raise MeasurementError(f"a window reported at {row['time_ps']} ps spans the enable drop")
         if opened > restarted:
-            after.append((row, error))
+            after.append((row, error, opened))
     if not after:
         raise MeasurementError("no complete window after the restart")
-    row, error = after[0]
+    row, error, opened = after[0]
     if row["code"] is None:
         raise MeasurementError("the first window after the restart has an unknown code")
 
@@ -38,7 +38,7 @@ def measure(folder):
         "code_error_lsb": float(error),
         "unknown_cycles": windows.unknown_cycles(folder / "ctrl_unknown.log"),
         "code": row["code"],
-        "first_window_ns": (windows.window_bounds(run.rises, row["time_ps"] * 1e-12)[0] - restarted) * 1e9,
+        "first_window_ns": (opened - restarted) * 1e9,
         "windows_before_drop": int(np.sum([row["time_ps"] * 1e-12 < dropped for row in run.rows])),
     }
 

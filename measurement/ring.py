@@ -4,7 +4,8 @@ import numpy as np
 
 from . import phase, report
 from .rawfile import transient
-from .waveform import MeasurementError, crossings, plateaus
+from .frequencies import release_time
+from .waveform import MeasurementError, plateaus
 
 SETTLE = 20e-9
 VCOS = ("p", "n")
@@ -23,15 +24,12 @@ def input_steps(plot):
 def measure(folder):
     plot = transient(folder / "ring.raw")
     level = float(np.max(plot["v(vdda)"])) / 2
-    release = crossings(plot.time, plot["v(enable)"], level, "rise")
-    if release.size != 1:
-        raise MeasurementError(f"expected one enable edge, found {release.size}")
-    release = release[0]
+    release = release_time(plot)
     steps = input_steps(plot)
     if len(steps) != 1:
         raise MeasurementError(f"expected one DC input, found {len(steps)}")
     start, end, volts = steps[0]
-    label = f"{volts:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")
+    label = report.volts_label(volts)
 
     figures = {}
     worst_step = 0.0
