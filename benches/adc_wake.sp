@@ -44,8 +44,10 @@ save v(vdda) v(vddd) v(enable) v(srcp) v(srcn) i(vsa) i(vsd) i(vib)
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples. The windows are judged against the same
 * run's taps, so a looser reltol serves and halves the time of these long runs.
+* The run stops once the first window's code is out, because the settled code is read
+* from the rates of the taps at the end of that window.
 option reltol=3e-4
-tran 10p 430n 0 50p uic
+tran 10p 230n 0 50p uic
 set filetype=binary
 write adc_wake.raw
 .endc

@@ -7,9 +7,12 @@ vsa vdda 0 {vdd}
 vsd vddd 0 {vddd}
 vsb vbias 0 {vdd}
 
-* full-scale input, then zero, through 1 kOhm per side
-vsp srcp 0 pwl(0 0.45 36n 0.45 37n 0.25)
-vsn srcn 0 pwl(0 0.05 36n 0.05 37n 0.25)
+* zero input, then full scale, through 1 kOhm per side
+* Zero comes first, because the wake settles the differential frequency within 0.1 MHz
+* while the full-scale step still moves it by about 1 MHz 6 ns later, and the zero
+* reading is the one that needs the accuracy.
+vsp srcp 0 pwl(0 0.25 36n 0.25 37n 0.45)
+vsn srcn 0 pwl(0 0.25 36n 0.25 37n 0.05)
 rsp srcp vinp 1k
 rsn srcn vinn 1k
 
@@ -39,7 +42,7 @@ save v(vdda) v(enable) v(srcp) v(srcn)
 + v(xcore.dn_b0) v(xcore.dn_b1) v(xcore.dn_b2) v(xcore.dn_b3) v(xcore.dn_b4)
 + v(xcore.vrp) v(xcore.vrn)
 * Start every node at vss, so the run begins in power-down.
-tran 10p 60n 0 50p uic
+tran 10p 52n 0 50p uic
 set filetype=binary
 write offset.raw
 .endc

@@ -41,7 +41,7 @@ save v(vdda) v(enable) v(srcp) v(srcn)
 + v(xcore.vrp) v(xcore.vrn) v(xcore.ap0) v(xcore.bp0) v(xcore.an0) v(xcore.bn0)
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples.
-tran 10p 44n 0 50p uic
+tran 10p 36n 0 50p uic
 set filetype=binary
 write ring.raw
 .endc

@@ -7,21 +7,21 @@ vsa vdda 0 {vdd}
 vsd vddd 0 {vddd}
 vsb vbias 0 {vdd}
 
-* input stair through 1 kOhm per side: 40 ns at -0.4 V, then 20 ns on each 50 mV step
+* input stair through 1 kOhm per side: 40 ns at -0.4 V, then 15 ns on each 50 mV step
 vsp srcp 0 pwl(
-+ 0n 0.05 40n 0.05 41n 0.075 60n 0.075 61n 0.1 80n 0.1
-+ 81n 0.125 100n 0.125 101n 0.15 120n 0.15 121n 0.175 140n 0.175
-+ 141n 0.2 160n 0.2 161n 0.225 180n 0.225 181n 0.25 200n 0.25
-+ 201n 0.275 220n 0.275 221n 0.3 240n 0.3 241n 0.325 260n 0.325
-+ 261n 0.35 280n 0.35 281n 0.375 300n 0.375 301n 0.4 320n 0.4
-+ 321n 0.425 340n 0.425 341n 0.45 360n 0.45)
++ 0n 0.05 40n 0.05 41n 0.075 55n 0.075 56n 0.1 70n 0.1
++ 71n 0.125 85n 0.125 86n 0.15 100n 0.15 101n 0.175 115n 0.175
++ 116n 0.2 130n 0.2 131n 0.225 145n 0.225 146n 0.25 160n 0.25
++ 161n 0.275 175n 0.275 176n 0.3 190n 0.3 191n 0.325 205n 0.325
++ 206n 0.35 220n 0.35 221n 0.375 235n 0.375 236n 0.4 250n 0.4
++ 251n 0.425 265n 0.425 266n 0.45 280n 0.45)
 vsn srcn 0 pwl(
-+ 0n 0.45 40n 0.45 41n 0.425 60n 0.425 61n 0.4 80n 0.4
-+ 81n 0.375 100n 0.375 101n 0.35 120n 0.35 121n 0.325 140n 0.325
-+ 141n 0.3 160n 0.3 161n 0.275 180n 0.275 181n 0.25 200n 0.25
-+ 201n 0.225 220n 0.225 221n 0.2 240n 0.2 241n 0.175 260n 0.175
-+ 261n 0.15 280n 0.15 281n 0.125 300n 0.125 301n 0.1 320n 0.1
-+ 321n 0.075 340n 0.075 341n 0.05 360n 0.05)
++ 0n 0.45 40n 0.45 41n 0.425 55n 0.425 56n 0.4 70n 0.4
++ 71n 0.375 85n 0.375 86n 0.35 100n 0.35 101n 0.325 115n 0.325
++ 116n 0.3 130n 0.3 131n 0.275 145n 0.275 146n 0.25 160n 0.25
++ 161n 0.225 175n 0.225 176n 0.2 190n 0.2 191n 0.175 205n 0.175
++ 206n 0.15 220n 0.15 221n 0.125 235n 0.125 236n 0.1 250n 0.1
++ 251n 0.075 265n 0.075 266n 0.05 280n 0.05)
 rsp srcp vinp 1k
 rsn srcn vinn 1k
 
@@ -53,7 +53,7 @@ save v(vdda) v(enable) v(srcp) v(srcn)
 + @n.xcore.xgm.xout_p.nsg13_lv_pmos[ids] @n.xcore.xgm.xout_n.nsg13_lv_pmos[ids]
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples.
-tran 10p 360n 0 50p uic
+tran 10p 280n 0 50p uic
 set filetype=binary
 write transfer.raw
 .endc

@@ -5,9 +5,9 @@ import numpy as np
 from . import phase
 from .waveform import MeasurementError, crossings, plateaus
 
-SETTLE = 10e-9
+SETTLE = 6e-9
 WAKE = 25e-9
-SHORTEST = 15e-9
+SHORTEST = 12e-9
 
 
 def release_time(plot):

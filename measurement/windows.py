@@ -88,6 +88,11 @@ def disagreements(rows):
     return count
 
 
+def compared(rows):
+    """Window and VCO pairs in which both decoders were clear, so their steps could be compared."""
+    return sum(1 for row in rows for vco in ("p", "n") if row[f"clear_a_{vco}"] == 1 and row[f"clear_b_{vco}"] == 1)
+
+
 def unknown_cycles(path):
     """Clock cycles in which the logic's code or valid was unknown, one line each in its log."""
     try:

@@ -19,9 +19,11 @@ def pulse_train(time, starts, width):
     return value
 
 
-def wake_run(tmp_path, first_code=None, gate_delay=20e-12):
-    """Three windows at full scale: steps from the tap phase, codes steps_p - steps_n."""
-    time = np.arange(0, 630e-9, STEP)
+def wake_run(tmp_path, first_code=None, gate_delay=20e-12, rate_p=None, end=630e-9):
+    """Windows at full scale: steps from the tap phase, codes steps_p - steps_n.
+
+    rate_p, a function of time, replaces VCO P's fixed frequency."""
+    time = np.arange(0, end, STEP)
     closes = [start + 180e-9 for start in OPENS]
     vectors = {"time": time, "v(vdda)": np.full(time.size, 1.2), "v(vddd)": np.full(time.size, 1.2),
                "v(enable)": np.where(time > 4.55e-9, 1.2, 0.0), "v(srcp)": np.full(time.size, 0.45),
@@ -37,14 +39,16 @@ def wake_run(tmp_path, first_code=None, gate_delay=20e-12):
     steps = {}
     for vco, frequency in FREQUENCY.items():
         cycles = frequency * (time - 1e-9)
+        if vco == "p" and rate_p is not None:
+            cycles = np.cumsum(rate_p(time)) * STEP
         for name, value in taps_from_phase(time, cycles).items():
             vectors[f"v(xtop.xcore.d{vco}_{name})"] = value
-        steps[vco] = [int(np.floor(frequency * (close - 1e-9) * 10) - np.floor(frequency * (start - 1e-9) * 10))
-                      for start, close in zip(OPENS, closes)]
+        steps[vco] = [int(np.floor(np.interp(close, time, cycles) * 10) - np.floor(np.interp(start, time, cycles) * 10))
+                      for start, close in zip(OPENS, closes) if close < time[-1]]
     write_raw(tmp_path / "adc_wake.raw", vectors)
 
     lines = [" ".join(windows.FIELDS)]
-    for index, start in enumerate(OPENS):
+    for index, start in enumerate(OPENS[:len(steps["p"])]):
         code = steps["p"][index] - steps["n"][index]
         if index == 0 and first_code is not None:
             code = first_code
@@ -90,3 +94,28 @@ def test_branch_currents_are_named_right(tmp_path):
     figures = wake_bench.measure(tmp_path)
     for index, name in enumerate(wake_bench.BRANCHES):
         assert figures[f"gm_{name}_ua"] == pytest.approx((index + 1) * 10, rel=1e-6)
+
+
+def test_a_slow_start_is_read_against_the_end_rate(tmp_path):
+    print("adc_wake: VCO P at 700 MHz until 85 ns, then 900 MHz; settled code 720 from the end rate")
+    steps = wake_run(tmp_path, rate_p=lambda time: np.where(time < 85e-9, 700e6, 900e6), end=240e-9)
+    figures = wake_bench.measure(tmp_path)
+    first = steps["p"][0] - steps["n"][0]
+    assert first == pytest.approx(720 - 2 * 60, abs=2)
+    assert figures["settled_code"] == pytest.approx(720, abs=0.5)
+    assert figures["first_error_pct"] == pytest.approx(120 / 1440 * 100, abs=0.2)
+    assert figures["settle_drift_pct"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_a_rate_still_moving_shows_as_drift(tmp_path):
+    print("adc_wake: VCO P rising by 1 MHz per ns, 40 MHz between the two last 40 ns spans")
+    wake_run(tmp_path, rate_p=lambda time: 700e6 + 1e15 * time, end=240e-9)
+    figures = wake_bench.measure(tmp_path)
+    drift = 40e6 * 10 * 180e-9
+    assert figures["settle_drift_pct"] == pytest.approx(drift / (2 * figures["settled_code"]) * 100, rel=0.05)
+
+
+def test_a_run_shorter_than_one_conversion_period_fails(tmp_path):
+    wake_run(tmp_path, end=222e-9)
+    with pytest.raises(MeasurementError, match="before the first conversion period"):
+        wake_bench.measure(tmp_path)
