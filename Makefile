@@ -49,7 +49,7 @@ CROSSED := slow_high_supply,fast_low_supply,fast_slow_passives,slow_fast_passive
 crossed: setup logic layout
 	-signoff sim corners/crossed.toml ring powerdown --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed/ring
 	-signoff sim corners/crossed.toml transfer --corner $(CROSSED) --out $(BUILD)/crossed/transfer
-	-signoff sim corners/crossed.toml adc_wake --corner slow_high_supply,fast_low_supply --out $(BUILD)/crossed/adc_wake
+	-signoff sim corners/crossed.toml adc_wake --corner $(CROSSED) --out $(BUILD)/crossed/adc_wake
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -94,7 +94,9 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
        itself, 9 to 13% at three sigma with the planned main inverters.
      - blocker
      - Latches stay minimum size. Main inverters got area and overdrive, within the ring-supply
-       limit of R1.
+       limit of R1. Measured later, the free-running A/B mismatch is only 0.4 to 0.9%, and the
+       steps are set by the spread of single stage and buffer delays near threshold. The row is
+       unmet after three attempts (see the design failures).
      - ``ring`` in 10 mismatch samples (row ``phase_step_mismatch``).
    * - R12
      - A bias line charged by its own diode current needs tens of ns, so the tails start late and
@@ -107,7 +109,7 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
      - Run time rested on an estimate. If every run needs reltol 1e-4, ``adc_convert`` passes 25
        minutes.
      - minor
-     - Measured, see the run-time table in the README. ``adc_wake`` runs two windows,
+     - Measured, see the run-time table in the README. ``adc_wake`` runs one window,
        ``adc_convert`` runs its five levels as five processes side by side, and the one-cycle
        enable drop has a bench of its own, ``adc_restart``.
      - The CPU table in the README.
@@ -177,9 +179,10 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
      - Rings A and B interleaved within each VCO, the two VCOs mirrored halves behind a grounded
        shield with their own ring supplies and ground routing. Every ring wire is shielded from the
        other ring wires of its VCO, and trim plates equalise the node loads.
-     - The extraction has no capacitance between a node of VCO P and a node of VCO N.
-       ``ring_alone`` in ``signoff/tisel_rings.toml`` holds the drawn rings' steps. ``make deadband``
-       runs the extracted core at 0, +/-1, +/-2 and +/-5 mV, and has not been run yet.
+     - The ``coupling`` bench of ``signoff/tisel_rings.toml`` prints the largest extracted
+       capacitance between a node of VCO P and a node of VCO N (row ``vco_coupling``, 0 fF).
+       ``ring_alone`` there holds the drawn rings' steps. ``make deadband`` runs the extracted
+       core at 0, +/-1, +/-2 and +/-5 mV (README, dead band).
    * - D7
      - ``ring_startup`` was 18.0 ns at typical, and the first A-to-B delay 3.4 steps from half a
        period, because the seed came before the rings could respond and the bias woke slowly.
@@ -190,12 +193,16 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
      - Count gate and sample lines leave kit buffers on ``vddd`` and drive PMOS gates on ``vdda``.
      - major
      - ``vddd`` comes from the same rail as ``vdda`` and stays within 50 mV of it (ports table).
-     - One ``adc_wake`` run at typical with ``vdda`` 1.32 V and ``vddd`` 1.27 V, not run yet.
+     - One ``adc_wake`` run at typical with ``vdda`` 1.32 V and ``vddd`` 1.27 V (``signoff sim
+       --at vdd=1.32 --at vddd=1.27`` of the two-window deck of commit c286665): both windows
+       gave code 618, the first-window error was 0.017% of full scale, code truth 0.32 LSB, no
+       unknown cycle and no decoder disagreement.
    * - D9
      - A clean-clone sign-off took 175 CPU minutes and 50 to 78 minutes on 8 cores, with
        ``adc_convert`` alone about 40 minutes.
      - major
-     - ``ring`` holds one full-scale input for 44 ns, ``transfer`` steps every 20 ns after a side-by-side
-       reading of the longer run, ``adc_convert`` runs its five levels side by side, and the logic is
-       simulated only in the whole-IP benches.
+     - ``ring`` holds one full-scale input for 36 ns, ``transfer`` steps every 15 ns, ``offset``
+       reads zero before full scale, and ``adc_wake`` stops after its first window, each after a
+       reading of the longer runs of the same circuit (README, run time). ``adc_convert`` runs its
+       five levels side by side, and the logic is simulated only in the whole-IP benches.
      - The run-time table in the README.

@@ -61,6 +61,25 @@ analog power of 0.93 mW at typical covers vdda and the `ibias` pin, of which the
 core is 3057 um2, and its extraction holds no capacitance between a node of VCO P and a node of VCO N.
 The crossed corners are in `doc/crossed_corners.md`.
 
+Two VCOs that run at nearly the same frequency near 0 V could pull each other into lock and leave a
+dead band of a few codes that the 50 mV transfer grid never shows. The `coupling` bench of
+`signoff/tisel_rings.toml` prints the largest extracted capacitance between a node of VCO P and a
+node of VCO N (row `vco_coupling`, at most 0.01 fF), and `make deadband` converts one window of the
+whole IP with the extracted rings at inputs close to 0 V. Its run on the working tree of commit
+c286665 (typical, seven parallel processes) gave the codes below, with no reversal and 0.92 LSB of
+code truth. The codes follow the input at about 1.5 codes per mV within their quantisation, and at
++/-1 mV the two VCOs counted 908 and 906 steps, so they did not lock.
+
+| Input | -5 mV | -2 mV | -1 mV | 0 | +1 mV | +2 mV | +5 mV |
+|---|---|---|---|---|---|---|---|
+| Code | -8 | -2 | -2 | 0 | 2 | 2 | 8 |
+
+The supplies may differ by at most 50 mV, because the count gate and sample lines leave kit buffers on
+`vddd` and drive PMOS gates on `vdda`. One `adc_wake` run at typical with `vdda` at 1.32 V and `vddd`
+at 1.27 V (`signoff sim --at vdd=1.32 --at vddd=1.27`, two-window deck of commit c286665) gave code
+618 in both windows, a first-window error of 0.017% of full scale and 0.32 LSB of code truth, with no
+unknown cycle.
+
 ## Ports
 
 | Pin | Direction | Description |

@@ -30,6 +30,27 @@ most 2 uA, no floating node) held at every crossing. The tap buffer, whose trip 
 supply of 0.72 V at ss, 1.32 V and -20 C in the first design, switched there with the ring supply at
 0.71 V. The longest lock, 14.6 ns, and the largest step, 2.18%, came with slow devices and fast passives.
 
+## Transconductor
+
+`transfer` steps the input over the 17 DC levels from -0.4 to +0.4 V (runs of commit c286665, with
+20 ns steps). The tail currents are those of VCO P at -0.4, 0 and +0.4 V, and the smallest output
+Vsd is that of either output device over the whole stair.
+
+| Corner | Raw INL | Span | VCO P tail | Smallest output Vsd |
+|---|---|---|---|---|
+| `slow_high_supply` | 0.052% | 340 MHz | 54, 99, 145 uA | 0.45 V |
+| `fast_low_supply` | 0.086% | 309 MHz | 63, 101, 138 uA | 0.39 V |
+| `fast_slow_passives` | 0.256% | 266 MHz | 71, 104, 137 uA | 0.63 V |
+| `slow_fast_passives` | 0.258% | 341 MHz | 44, 90, 132 uA | 0.22 V |
+
+The transconductor kept its tails and its output headroom at every crossing, and the raw INL stayed
+far inside 3%. The span fell to 266 MHz with fast devices, 105 C and wcs resistors, below the
+300 MHz that the specification holds at slow. The rsil degeneration sets the differential current,
+and at 105 C with wcs resistors it is about 30% above its typical value, so the swing of the
+tails falls from 85 uA at typical to 66 uA. The specification binds the span at slow only, so this
+is listed here and not judged as a row. A converter used at that crossing has a full scale about a
+fifth smaller than at typical.
+
 ## Not run yet
 
 `transfer` (transconductor) and `adc_wake` (dividers and latches) were not run at the crossed

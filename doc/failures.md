@@ -85,13 +85,31 @@ they were met.
   slowly and the pull-down held the shifter node against the mirror. That NMOS is now l = 0.15 um.
 - **Larger pull-down slowed the ring.** A 1.0 um pull-down doubled the charge each buffer draws from
   the ring supply and cut the typical frequencies by 9.5%. It is 0.8 um, costing about 8%.
-- **Mismatch (open).** The first buffer dropped edges in every mismatch sample at the low end. With
-  the new buffer no edge is lost, but the ring bench's 10 samples at typical gave 11.7% to 27.7%
-  against 15% on the drawn rings (CI on 7aed7eb). In samples 1 and 2, run on the schematic rings
-  before the layout, VCO P at its lowest current alternated by 15 to 24% between ring A and ring B
-  edges, which is the rings' own A/B frequency mismatch pulled in by minimum-size latches (design
-  review R11), and the buffers added about 5 to 10% rms. The main inverters need more area against
-  mismatch, which costs frequency and so span.
+- **Mismatch (open after three attempts).** The row asks for every step within 15% in each of 10
+  samples at typical, and VCO P at its lowest current misses it.
+  1. The first tap buffer dropped edges in every sample at the low end, so no figure was read.
+  2. With the mirrored tap buffer no edge is lost, and the samples gave 11.7% to 27.7% on the drawn
+     rings, 2 of 10 within 15% (CI on 7aed7eb). This is the best figure.
+  3. Resizing was tried on the schematic rings, with `signoff sim` of `ring --schematic --samples
+     10` at typical on commit c286665 and with small one-VCO and one-buffer benches that are not
+     part of the project. The unchanged schematic gave 13.0% to 43.6% (one sample over 50%, 1 of 10
+     within 15%), and main inverters at 0.69 of their width gave 11.5% to 40.8% (1 of 10) but raised
+     the ring supply at the top current at slow from 0.81 to 0.87 V, above the 0.85 V of design
+     review R1. Twice the width lowered the ring supply to 0.55 V and lost buffer edges, 80 uA of
+     lowest tail current improved the worst steps by 10 to 30%, and a 1.6 um buffer input PMOS
+     took the worst buffer-output steps of three draws from 23.9, 31.8 and 47.3% to 13.2, 28.2 and
+     35.3% but cut the frequency by 9.4%, which would put the span at slow near 290 MHz.
+
+  The cause is the delay spread of single devices at a ring supply of about 0.62 V. Without the
+  latches the rings run only 0.4 to 0.9% apart, yet the ring nodes alone show worst steps of 8.5% to
+  19.5%, and twice the latch size moved them by at most 2 points. The tap buffer delays an edge by
+  445 ps, two steps, with a spread of 14 to 15 ps (6.5% of a step), and each step is the difference
+  of two buffer delays, so the buffers alone give about 9.5% rms. Most of the spread comes from the
+  buffer's input PMOS on the ring supply (14.8 ps alone) and its pull-down (8.7 ps). Meeting the row needs about a
+  third of that spread, so about nine times the device area in the main inverters and the buffers,
+  which the span at slow, 7% above its limit, cannot pay for. The row stays unmet with its best
+  figure. A buffer whose first stage is not starved on the ring supply, or reading the phase at the
+  ring nodes, would change the architecture and the span budget of R1.
 - **A0's seed plate high after release.** A0's seed capacitor had its gate on the delayed release
   edge, so its channel stayed inverted while B0's gate sat low like every other node's, and A0
   carried about 0.2 fF more than the other nodes. The step error in the ring bench at typical was
