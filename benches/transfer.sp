@@ -7,21 +7,22 @@ vsa vdda 0 {vdd}
 vsd vddd 0 {vddd}
 vsb vbias 0 {vdd}
 
-* input stair through 1 kOhm per side: 40 ns at -0.4 V, then 15 ns on each 50 mV step
+* input stair through 1 kOhm per side: 40 ns at -0.4 V, then 16 ns on each 50 mV step
+* Each step leaves two periods of the slowest VCO at slow for the reading after 6 ns of settling.
 vsp srcp 0 pwl(
-+ 0n 0.05 40n 0.05 41n 0.075 55n 0.075 56n 0.1 70n 0.1
-+ 71n 0.125 85n 0.125 86n 0.15 100n 0.15 101n 0.175 115n 0.175
-+ 116n 0.2 130n 0.2 131n 0.225 145n 0.225 146n 0.25 160n 0.25
-+ 161n 0.275 175n 0.275 176n 0.3 190n 0.3 191n 0.325 205n 0.325
-+ 206n 0.35 220n 0.35 221n 0.375 235n 0.375 236n 0.4 250n 0.4
-+ 251n 0.425 265n 0.425 266n 0.45 280n 0.45)
++ 0n 0.05 40n 0.05 41n 0.075 56n 0.075 57n 0.1 72n 0.1
++ 73n 0.125 88n 0.125 89n 0.15 104n 0.15 105n 0.175 120n 0.175
++ 121n 0.2 136n 0.2 137n 0.225 152n 0.225 153n 0.25 168n 0.25
++ 169n 0.275 184n 0.275 185n 0.3 200n 0.3 201n 0.325 216n 0.325
++ 217n 0.35 232n 0.35 233n 0.375 248n 0.375 249n 0.4 264n 0.4
++ 265n 0.425 280n 0.425 281n 0.45 296n 0.45)
 vsn srcn 0 pwl(
-+ 0n 0.45 40n 0.45 41n 0.425 55n 0.425 56n 0.4 70n 0.4
-+ 71n 0.375 85n 0.375 86n 0.35 100n 0.35 101n 0.325 115n 0.325
-+ 116n 0.3 130n 0.3 131n 0.275 145n 0.275 146n 0.25 160n 0.25
-+ 161n 0.225 175n 0.225 176n 0.2 190n 0.2 191n 0.175 205n 0.175
-+ 206n 0.15 220n 0.15 221n 0.125 235n 0.125 236n 0.1 250n 0.1
-+ 251n 0.075 265n 0.075 266n 0.05 280n 0.05)
++ 0n 0.45 40n 0.45 41n 0.425 56n 0.425 57n 0.4 72n 0.4
++ 73n 0.375 88n 0.375 89n 0.35 104n 0.35 105n 0.325 120n 0.325
++ 121n 0.3 136n 0.3 137n 0.275 152n 0.275 153n 0.25 168n 0.25
++ 169n 0.225 184n 0.225 185n 0.2 200n 0.2 201n 0.175 216n 0.175
++ 217n 0.15 232n 0.15 233n 0.125 248n 0.125 249n 0.1 264n 0.1
++ 265n 0.075 280n 0.075 281n 0.05 296n 0.05)
 rsp srcp vinp 1k
 rsn srcn vinn 1k
 
@@ -53,7 +54,7 @@ save v(vdda) v(enable) v(srcp) v(srcn)
 + @n.xcore.xgm.xout_p.nsg13_lv_pmos[ids] @n.xcore.xgm.xout_n.nsg13_lv_pmos[ids]
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples.
-tran 10p 280n 0 50p uic
+tran 10p 296n 0 50p uic
 set filetype=binary
 write transfer.raw
 .endc

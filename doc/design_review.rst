@@ -201,7 +201,7 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
      - A clean-clone sign-off took 175 CPU minutes and 50 to 78 minutes on 8 cores, with
        ``adc_convert`` alone about 40 minutes.
      - major
-     - ``ring`` holds one full-scale input for 36 ns, ``transfer`` steps every 15 ns, ``offset``
+     - ``ring`` holds one full-scale input for 36 ns, ``transfer`` steps every 16 ns, ``offset``
        reads zero before full scale, and ``adc_wake`` stops after its first window, each after a
        reading of the longer runs of the same circuit (README, run time). ``adc_convert`` runs its
        five levels side by side, and the logic is simulated only in the whole-IP benches.

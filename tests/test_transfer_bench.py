@@ -61,11 +61,11 @@ def test_transfer_needs_seventeen_inputs(tmp_path):
         transfer_bench.measure(tmp_path)
 
 
-def test_bench_timing_of_forty_and_twenty_ns(tmp_path):
-    print("transfer: 40 ns on the first input and 20 ns on each step, as the bench runs")
+def test_bench_timing_of_forty_and_sixteen_ns(tmp_path):
+    print("transfer: 40 ns on the first input and 16 ns on each step, as the bench runs")
     levels = np.linspace(-0.4, 0.4, 17)
     write_raw(tmp_path / "transfer.raw", stair_run(levels, lambda v: 700e6 + 400e6 * v, lambda v: 700e6 - 400e6 * v,
-                                                    first=40e-9, each=19e-9))
+                                                    first=40e-9, each=15e-9))
     figures = transfer_bench.measure(tmp_path)
     assert figures["span_mhz"] == pytest.approx(320, rel=0.002)
     assert figures["inl_pct"] < 0.05
