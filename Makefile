@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup logic layout sim deadband crossed test pytest signoff clean
+.PHONY: all setup logic layout layout-plot sim deadband crossed test pytest signoff clean
 
 all: logic
 
@@ -35,6 +35,10 @@ layout: $(BUILD)/gds/tisel_rings.gds
 
 $(BUILD)/gds/tisel_rings.gds: layout/tisel_rings.py cells/tisel_rings.sp
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/tisel_rings.py
+
+# redraw the committed picture of the ring core
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # convert five DC inputs on the whole IP at typical and print the codes
 sim: setup logic

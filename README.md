@@ -132,6 +132,11 @@ couplings between ring nodes that move at different phases make the steps uneven
 (`TRIM` in the script) were set from the `ring_alone` bench and must be set again after any change
 to the wiring. The GDS is built by `make layout` and never committed.
 
+![tisel_rings as drawn](doc/tisel_rings_layout.png)
+
+The picture above is made from the GDS by `make layout-plot`, which runs `layout/plot_layout.py`.
+VCO P is the upper half and VCO N the lower, with the grounded shield between them.
+
 The ring core is judged twice: `signoff/tisel_rings.toml` (kind analog) holds its DRC, LVS,
 extraction and the `ring_step` row of its own `ring_alone` bench, and every bench of
 `signoff/tisel.toml` simulates the extracted rings.
@@ -142,15 +147,16 @@ extraction and the `ring_step` row of its own `ring_alone` bench, and every benc
 |---|---|
 | `cells/` | the analog leaves, one hand-written SPICE subcircuit each |
 | `layout/tisel_rings.py` | the klayout.db script that draws the ring core with the kit's PCells |
+| `layout/plot_layout.py` | the script that renders the drawn core into `doc/tisel_rings_layout.png` |
 | `netlists/tisel_core.sp` | the analog core: the leaves with the kit buffers on enable, clock, count gate and sample |
 | `netlists/tisel_top.sp` | the whole IP: the core, the bridges and `tisel_ctrl` in d_cosim |
 | `rtl/tisel_ctrl.sv` | the conversion logic; `rtl/tisel_ctrl_cosim.sv` wraps it for d_cosim and logs each window |
 | `benches/` | the ngspice benches |
-| `measurement/` | the Python measurements that the benches' post scripts run |
+| `measurement/` | the Python measurements and command benches that the sign-off runs |
 | `tests/` | pytest tests of the measurements, an Icarus bench of the decoder, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`tisel.toml` for the converter, `tisel_rings.toml` for the drawn ring core), the locked limits and the pending list |
 | `corners/crossed.toml` | the crossed corners, run by hand with `make crossed` |
-| `doc/` | the design review table, the design failures and the crossed-corner results |
+| `doc/` | the design review table, the design failures, the crossed-corner results and the layout picture |
 
 ## Set-up and use
 

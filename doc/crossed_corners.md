@@ -4,7 +4,9 @@ The sign-off corners pair slow devices with the low supply and cold, and fast de
 supply and heat. The specification's ranges also allow the crossings below, so each block's bench
 was run once at each of them, outside the sign-off, with `make crossed` (configuration
 `corners/crossed.toml`). Every figure here is from the drawn and extracted rings with the other
-blocks as schematics, in `signoff sim` runs of commit 6c3e228.
+blocks as schematics, in `signoff sim` runs whose commit each section names. Nothing stopped
+working at any crossing. The one figure that fell below a limit the specification sets at another
+corner is the tuning span with fast devices and wcs passives (see the transconductor below).
 
 | Corner | Devices | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -16,7 +18,7 @@ blocks as schematics, in `signoff sim` runs of commit 6c3e228.
 ## Rings, tap buffers and power-down
 
 `ring` holds a full-scale negative input, so VCO P runs at its lowest tail current and VCO N at its
-highest. `powerdown` starts two copies of the core from vss and from vdda.
+highest. `powerdown` starts two copies of the core from vss and from vdda (runs of commit 6c3e228).
 
 | Corner | Worst step | Lock | VCO P, VCO N | Ring supplies | Power-down current | Floating nodes |
 |---|---|---|---|---|---|---|
@@ -51,7 +53,18 @@ tails falls from 85 uA at typical to 66 uA. The specification binds the span at 
 is listed here and not judged as a row. A converter used at that crossing has a full scale about a
 fifth smaller than at typical.
 
-## Not run yet
+## Whole converter
 
-`transfer` (transconductor) and `adc_wake` (dividers and latches) were not run at the crossed
-corners in this session, for lack of CPU time. `make crossed` runs them.
+`adc_wake` wakes the whole IP at full-scale input and converts its first window, so it exercises
+the dividers, the phase latches and the logic (runs of the one-window bench of commit c64c054).
+
+| Corner | First-window error | Code truth | Decoder disagreements (pairs compared) | Unknown cycles | Analog power |
+|---|---|---|---|---|---|
+| `slow_high_supply` | 0.011% | 0.40 LSB | 0 (1) | 0 | 1.02 mW |
+| `fast_low_supply` | 0.003% | 0.16 LSB | 0 (1) | 0 | 0.87 mW |
+| `fast_slow_passives` | 0.142% | 0.79 LSB | 0 (0) | 0 | 1.20 mW |
+| `slow_fast_passives` | 0.034% | 0.32 LSB | 0 (1) | 0 | 0.70 mW |
+
+Every row that this bench judges (first window within 1% of full scale, code truth within 1.5 LSB, no
+decoder disagreement) held at every crossing. With fast devices and wcs passives neither VCO had
+both decoders clear in the one window, so the decoders were not compared there.
