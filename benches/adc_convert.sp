@@ -41,9 +41,7 @@ save v(vdda) v(vddd) v(enable) v(srcp) v(srcn) i(vsa) i(vsd) i(vib)
 + v(xtop.xcore.dn_a0) v(xtop.xcore.dn_a1) v(xtop.xcore.dn_a2) v(xtop.xcore.dn_a3) v(xtop.xcore.dn_a4)
 + v(xtop.xcore.dn_b0) v(xtop.xcore.dn_b1) v(xtop.xcore.dn_b2) v(xtop.xcore.dn_b3) v(xtop.xcore.dn_b4)
 * Start every node at vss, so the run begins in power-down. An operating point of the
-* parked circuit fails in some mismatch samples. The windows are judged against the same
-* run's taps, so a looser reltol serves and halves the time of these long runs.
-option reltol=3e-4
+* parked circuit fails in some mismatch samples.
 tran 10p 240n 0 50p uic
 set filetype=binary
 write adc_convert.raw

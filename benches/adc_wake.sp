@@ -42,11 +42,9 @@ save v(vdda) v(vddd) v(enable) v(srcp) v(srcn) i(vsa) i(vsd) i(vib)
 + @n.xtop.xcore.xgm.xdiode_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xgm.xdiode_n.nsg13_lv_pmos[ids]
 + @n.xtop.xcore.xgm.xout_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xgm.xout_n.nsg13_lv_pmos[ids]
 * Start every node at vss, so the run begins in power-down. An operating point of the
-* parked circuit fails in some mismatch samples. The windows are judged against the same
-* run's taps, so a looser reltol serves and halves the time of these long runs.
+* parked circuit fails in some mismatch samples.
 * The run stops once the first window's code is out, because the settled code is read
 * from the rates of the taps at the end of that window.
-option reltol=3e-4
 tran 10p 230n 0 50p uic
 set filetype=binary
 write adc_wake.raw
