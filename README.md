@@ -23,7 +23,7 @@ are equal whatever the rise and fall delays are.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 7aed7eb (`signoff run` on
+Every figure below comes from the clean-clone run of `.ci/run` on commit d15493d (`signoff run` on
 both configurations), unless the Run column names another. The source "extracted rings" means the
 drawn ring core with its extracted capacitance and every other block as its schematic with
 estimated wire loads; "model" does not occur yet, because the real-number model is not built. A row
@@ -31,19 +31,20 @@ marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Corner | Source | Run | State |
 |---|---|---|---|---|---|---|
-| phase_step | at most 15% | 1.05%, 1.32%, 0.87% | typical, slow, fast | extracted rings | CI | met |
-| phase_step_mismatch | at most 15% in each of 10 samples | 27.7% worst, 11.7% best | typical | extracted rings | CI | open: ring A/B mismatch |
+| phase_step | at most 15% | 1.01%, 1.34%, 0.87% | typical, slow, fast | extracted rings | CI | met |
+| phase_step_mismatch | at most 15% in each of 10 samples | 27.7% worst, 11.7% best, 2 of 10 within | typical | extracted rings | CI | open: unmet after three attempts |
 | ring_startup | at most 20 ns | 9.2, 10.0, 6.3 ns | typical, slow, fast | extracted rings | CI | met |
 | ring_step (ring core alone) | at most 15% | 0.42%, 0.81%, 0.45% | typical, slow, fast | extracted | CI | met |
+| vco_coupling (ring core alone) | at most 0.01 fF | 0 fF | extraction | extracted | CI | met |
 | tuning_span | at least 300 MHz at slow | 320 MHz | slow | extracted rings | CI | met |
 | tuning_span (for reference) | | 335, 326 MHz | typical, fast | extracted rings | CI | |
-| raw_inl | at most 3% | 0.077%, 0.112%, 0.036% | typical, slow, fast | extracted rings | CI | met |
+| raw_inl | at most 3% | 0.059%, 0.098%, 0.102% | typical, slow, fast | extracted rings | CI | met |
 | raw_inl_stretch | at most 1% (stretch) | as raw_inl | every corner | extracted rings | CI | met |
-| offset | 3 sigma of 10 samples (stretch) | -9.1% to +9.7% of full scale (mean +0.27%, sigma 3.14%); samples from -6.3% to +4.4% | typical | extracted rings | CI | reported |
+| offset | 3 sigma of 10 samples (stretch) | -9.2% to +9.7% of full scale (mean +0.26%, sigma 3.16%); samples from -6.3% to +4.4% | typical | extracted rings | CI | reported |
 | noise | estimate from .noise (stretch) | 286, 273, 352 uV | typical, slow, fast | schematic | CI | reported |
-| wake_code | at most 1% | 0.083%, 0.087%, 0.085% | typical, slow, fast | extracted rings | CI | met |
-| code_truth | at most 1.5 LSB | 0.53, 0.77, 0.51 LSB | typical, slow, fast | extracted rings | CI | met |
-| decoders_agree | 0 | 0 | every corner | extracted rings | CI | met |
+| wake_code | at most 1% | 0.024%, 0.014%, 0.043% | typical, slow, fast | extracted rings | CI | met |
+| code_truth | at most 1.5 LSB | 0.45, 0.77, 0.51 LSB | typical, slow, fast | extracted rings | CI | met |
+| decoders_agree | 0 | 0 (0, 2 and 2 decoder pairs compared) | typical, slow, fast | extracted rings | CI | met |
 | code_truth_typical | at most 1.5 LSB | 0.54 LSB | typical | extracted rings | CI | met |
 | monotonic | 0 reversals | 0 | typical | extracted rings | CI | met |
 | restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.51 LSB | typical | extracted rings | CI | met |
@@ -55,7 +56,11 @@ marked open stands in `signoff/pending` with its reason.
 | logic_bench, logic_reset | 0, 0 | | | | | open: no bench around the model |
 | flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | | | | | open: no flow script |
 
-At typical the five DC inputs of `adc_convert` gave codes -604, -301, 0, 301 and 604, in order. The
+At typical the five DC inputs of `adc_convert` gave codes -604, -301, 0, 301 and 604, in order.
+`adc_wake` converts one window after `enable` and reads the settled code from the rates of the taps
+over the last 40 ns of that window, so `decoders_agree` compares the two decoders only where both
+were clear in that window; at typical neither VCO had both clear, and the five windows of
+`adc_convert` and the restart window are not judged by that row. The
 analog power of 0.93 mW at typical covers vdda and the `ibias` pin, of which the transconductor takes
 0.44 mA; the kit buffers on vddd add 0.011 mW, and the logic in d_cosim is not counted. The drawn ring
 core is 3057 um2, and its extraction holds no capacitance between a node of VCO P and a node of VCO N.
@@ -193,31 +198,46 @@ signoff sim signoff/tisel.toml ring --corner typical
 ## Run time
 
 Each run is one ngspice process on one thread. The minutes below are the wall time of each run in
-the clean-clone `.ci/run` on commit 7aed7eb, on this 8-core machine with 8 to 14 processes sharing
-it, so a run alone is faster (a ring run alone took 2.1 to 3.4 minutes).
+the clean-clone `.ci/run` on commit d15493d, on this 8-core machine with 8 to 13 processes sharing
+it, so a run alone is faster.
 
 | Bench | Simulated | Runs | Minutes each |
 |---|---|---|---|
-| `ring` (core, one full-scale input) | 44 ns | 3 corners and 10 samples | 3.3 to 5.6 |
-| `offset` (core, full scale then zero) | 60 ns | 10 samples | 3.7 to 5.3 |
-| `transfer` (core, 17 inputs) | 360 ns | 3 corners | 27 to 45 |
+| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 2.2 to 3.7 |
+| `offset` (core, zero then full scale) | 52 ns | 10 samples | 3.7 to 4.1 |
+| `transfer` (core, 17 inputs) | 296 ns | 3 corners | 21.5 to 37.5 |
 | `noise` | .noise | 3 corners | under 0.1 |
-| `powerdown` (two cores) | 102.5 ns | 3 corners | 1.0 to 1.1 |
-| `adc_wake` (whole IP, two windows) | 430 ns | 3 corners | 37 to 58 |
-| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 30 for the five |
-| `adc_restart` (whole IP, enable dropped for a cycle) | 370 ns | typical | 40 |
-| `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | about 1 |
+| `powerdown` (two cores) | 102.5 ns | 3 corners | 0.9 to 1.3 |
+| `adc_wake` (whole IP, one window) | 230 ns | 3 corners | 22.4 to 34.1 |
+| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 30.5 for the five |
+| `adc_restart` (whole IP, enable dropped for a cycle) | 370 ns | typical | 39.3 |
+| `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | under 1 |
+| `coupling` (reads the extraction) | none | once | under 0.1 |
 
-The sign-off of `signoff/tisel.toml` took 75 minutes of the run's 79, against a target of 45 minutes
-on 8 cores, and about 400 CPU minutes against a target of 240 (the sum of the runs' minutes above
-is larger, because they shared the cores), so on a 2-core machine it would run for about
-three hours, past CI's 120 minutes. Both targets are open. The whole IP costs 4 to 7 s of CPU per simulated ns against about 3 s for
-the core, because ngspice reduces the transient error tolerance (trtol) to 1 whenever an XSPICE
-instance is in the netlist, as each whole-IP log says ("Reducing trtol to 1 for xspice 'A'
-devices"). The benches keep ngspice's handling and cut what they simulate instead: `ring` holds one
-input that puts one VCO at its lowest and the other at its highest current, `transfer` steps every
-20 ns, which moved its INL by 0.0014% of full scale and its span by 0.1 MHz against the 26 ns steps
-in a reading of the same typical run, and the logic is simulated only in the whole-IP benches. The
-longest runs are `adc_wake` at fast and `transfer` at fast, where the VCOs are fastest. `make sim`
-starts the same five processes as `adc_convert`; it was not timed alone in this session, and in the
-CI run the five took 30 minutes while sharing the machine, against a target of 15 minutes (open).
+`make test` took 60.3 minutes, of which the sign-off of `signoff/tisel.toml` took 56.5, and 366
+minutes of CPU time summed over all its processes (the `time` line that `.ci/run` prints). The
+targets are 45 minutes on 8 cores and 240 CPU minutes, so both are open, down from 75 minutes and
+about 400 CPU minutes at commit 7aed7eb. The CPU sum is inflated by the shared cores, but on a
+2-core machine the same runs would still take well over two hours, past CI's 120 minutes. The
+longest path is `adc_restart`, which the sign-off starts after the mismatch samples, 17 minutes into
+the run.
+
+The whole IP costs about twice the core per simulated ns, because ngspice reduces the transient
+error tolerance (trtol) to 1 whenever an XSPICE instance is in the netlist, as each whole-IP log
+says ("Reducing trtol to 1 for xspice 'A' devices"). The benches keep ngspice's handling and cut
+what they simulate instead, each cut checked by reading the longer runs of the same circuit in the
+CI run of commit 7aed7eb:
+
+| Bench | Cut | Figures moved by |
+|---|---|---|
+| `ring` | 44 to 36 ns | worst step of each of the 13 runs by at most 0.06 points |
+| `transfer` | 20 to 16 ns per input, read after 6 ns instead of 10 | INL by at most 0.065% of full scale, span by at most 0.5 MHz |
+| `offset` | full scale then zero, 60 ns, to zero then full scale, 52 ns | zero-input difference frequency by at most 0.015 MHz in two samples |
+| `adc_wake` | two windows, 430 ns, to one, 230 ns | settled code from the last 40 ns of the first window within 0.04 steps of the second window's tap advance, power within 0.4% |
+
+The whole-IP decks also run at reltol 3e-4, which the same reading allowed earlier. At slow the
+16 ns transfer gave 0.098% INL and 320.2 MHz of span against 0.112% and 320.5 MHz with 20 ns steps.
+`make sim` starts the same five processes as `adc_convert`. Run on commit 2941679 with one other
+run sharing the machine, it printed the five codes after 19.0 minutes, with 92 CPU minutes in all,
+against a target of 15 minutes (open). Each level is one window of the whole IP, about 18 minutes
+of CPU, so the target cannot be met by running the levels side by side alone.
