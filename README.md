@@ -59,11 +59,10 @@ marked open stands in `signoff/pending` with its reason.
 At typical the five DC inputs of `adc_convert` gave codes -604, -301, 0, 301 and 604, in order.
 `adc_wake` converts one window after `enable` and reads the settled code from the rates of the taps
 over the last 40 ns of that window, so `decoders_agree` compares the two decoders only where both
-were clear in that window; at typical neither VCO had both clear, and the five windows of
-`adc_convert` and the restart window are not judged by that row. The
-analog power of 0.93 mW at typical covers vdda and the `ibias` pin, of which the transconductor takes
-0.44 mA; the kit buffers on vddd add 0.011 mW, and the logic in d_cosim is not counted. The drawn ring
-core is 3057 um2, and its extraction holds no capacitance between a node of VCO P and a node of VCO N.
+were clear in that window. At typical neither VCO had both clear, and the row does not judge the
+five windows of `adc_convert` or the restart window. The analog power of 0.93 mW at typical covers
+vdda and the `ibias` pin, of which the transconductor takes 0.44 mA. The kit buffers on vddd add
+0.011 mW, and the logic in d_cosim is not counted. The drawn ring core is 3057 um2.
 The crossed corners are in `doc/crossed_corners.md`.
 
 Two VCOs that run at nearly the same frequency near 0 V could pull each other into lock and leave a
@@ -71,9 +70,9 @@ dead band of a few codes that the 50 mV transfer grid never shows. The `coupling
 `signoff/tisel_rings.toml` prints the largest extracted capacitance between a node of VCO P and a
 node of VCO N (row `vco_coupling`, at most 0.01 fF), and `make deadband` converts one window of the
 whole IP with the extracted rings at inputs close to 0 V. Its run on the working tree of commit
-c286665 (typical, seven parallel processes) gave the codes below, with no reversal and 0.92 LSB of
-code truth. The codes follow the input at about 1.5 codes per mV within their quantisation, and at
-+/-1 mV the two VCOs counted 908 and 906 steps, so they did not lock.
+c286665 (typical, reltol 3e-4, seven parallel processes) gave the codes below, with no reversal and
+0.92 LSB of code truth. The codes follow the input at about 1.5 codes per mV within their
+quantisation, and at +/-1 mV the two VCOs counted 908 and 906 steps, so they did not lock.
 
 | Input | -5 mV | -2 mV | -1 mV | 0 | +1 mV | +2 mV | +5 mV |
 |---|---|---|---|---|---|---|---|
@@ -81,9 +80,9 @@ code truth. The codes follow the input at about 1.5 codes per mV within their qu
 
 The supplies may differ by at most 50 mV, because the count gate and sample lines leave kit buffers on
 `vddd` and drive PMOS gates on `vdda`. One `adc_wake` run at typical with `vdda` at 1.32 V and `vddd`
-at 1.27 V (`signoff sim --at vdd=1.32 --at vddd=1.27`, two-window deck of commit c286665) gave code
-618 in both windows, a first-window error of 0.017% of full scale and 0.32 LSB of code truth, with no
-unknown cycle.
+at 1.27 V (`signoff sim --at vdd=1.32 --at vddd=1.27`, two-window deck of commit c286665 at reltol
+3e-4) gave code 618 in both windows, a first-window error of 0.017% of full scale and 0.32 LSB of
+code truth, with no unknown cycle.
 
 ## Ports
 
@@ -235,8 +234,13 @@ CI run of commit 7aed7eb:
 | `offset` | full scale then zero, 60 ns, to zero then full scale, 52 ns | zero-input difference frequency by at most 0.015 MHz in two samples |
 | `adc_wake` | two windows, 430 ns, to one, 230 ns | settled code from the last 40 ns of the first window within 0.04 steps of the second window's tap advance, power within 0.4% |
 
-The whole-IP decks also run at reltol 3e-4, which the same reading allowed earlier. At slow the
-16 ns transfer gave 0.098% INL and 320.2 MHz of span against 0.112% and 320.5 MHz with 20 ns steps.
+At slow the 16 ns transfer gave 0.098% INL and 320.2 MHz of span against 0.112% and 320.5 MHz with
+20 ns steps.
+
+The whole-IP decks ran at reltol 3e-4 until commit 6a595e8. Side by side with the configuration's
+1e-4, `adc_wake` at typical gave the same code (603), a first-window error of 0.040% against 0.024%
+and code truth of 0.67 against 0.45 LSB. The code truth moved by more than a tenth of its margin, so
+every bench now runs at 1e-4, which costs the whole-IP runs about half as much CPU again.
 `make sim` starts the same five processes as `adc_convert`. Run on commit 2941679 with one other
 run sharing the machine, it printed the five codes after 19.0 minutes, with 92 CPU minutes in all,
 against a target of 15 minutes (open). Each level is one window of the whole IP, about 18 minutes

@@ -56,7 +56,8 @@ fifth smaller than at typical.
 ## Whole converter
 
 `adc_wake` wakes the whole IP at full-scale input and converts its first window, so it exercises
-the dividers, the phase latches and the logic (runs of the one-window bench of commit c64c054).
+the dividers, the phase latches and the logic (runs of the one-window bench of commit c64c054, at
+reltol 3e-4).
 
 | Corner | First-window error | Code truth | Decoder disagreements (pairs compared) | Unknown cycles | Analog power |
 |---|---|---|---|---|---|
