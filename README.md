@@ -23,7 +23,7 @@ are equal whatever the rise and fall delays are.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit d15493d (`signoff run` on
+Every figure below comes from the clean-clone run of `.ci/run` on commit 07e956a (`signoff run` on
 both configurations), unless the Run column names another. The source "extracted rings" means the
 drawn ring core with its extracted capacitance and every other block as its schematic with
 estimated wire loads; "model" does not occur yet, because the real-number model is not built. A row
@@ -42,12 +42,12 @@ marked open stands in `signoff/pending` with its reason.
 | raw_inl_stretch | at most 1% (stretch) | as raw_inl | every corner | extracted rings | CI | met |
 | offset | 3 sigma of 10 samples (stretch) | -9.2% to +9.7% of full scale (mean +0.26%, sigma 3.16%); samples from -6.3% to +4.4% | typical | extracted rings | CI | reported |
 | noise | estimate from .noise (stretch) | 286, 273, 352 uV | typical, slow, fast | schematic | CI | reported |
-| wake_code | at most 1% | 0.024%, 0.014%, 0.043% | typical, slow, fast | extracted rings | CI | met |
-| code_truth | at most 1.5 LSB | 0.45, 0.77, 0.51 LSB | typical, slow, fast | extracted rings | CI | met |
+| wake_code | at most 1% | 0.040%, 0.043%, 0.060% | typical, slow, fast | extracted rings | CI | met |
+| code_truth | at most 1.5 LSB | 0.67, 0.73, 0.46 LSB | typical, slow, fast | extracted rings | CI | met |
 | decoders_agree | 0 | 0 (0, 2 and 2 decoder pairs compared) | typical, slow, fast | extracted rings | CI | met |
-| code_truth_typical | at most 1.5 LSB | 0.54 LSB | typical | extracted rings | CI | met |
+| code_truth_typical | at most 1.5 LSB | 0.69 LSB | typical | extracted rings | CI | met |
 | monotonic | 0 reversals | 0 | typical | extracted rings | CI | met |
-| restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.51 LSB | typical | extracted rings | CI | met |
+| restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.48 LSB | typical | extracted rings | CI | met |
 | power | at most 1.6 mW | analog only: 0.93 mW | typical | extracted rings | CI | open: logic power not added |
 | pd_current | at most 2 uA at fast | 1.25 uA | fast | extracted rings | CI | met |
 | pd_floating | 0 nodes | 0 | every corner | extracted rings | CI | met |
@@ -197,26 +197,27 @@ signoff sim signoff/tisel.toml ring --corner typical
 ## Run time
 
 Each run is one ngspice process on one thread. The minutes below are the wall time of each run in
-the clean-clone `.ci/run` on commit d15493d, on this 8-core machine with 8 to 13 processes sharing
+the clean-clone `.ci/run` on commit 07e956a, on this 8-core machine with 8 to 13 processes sharing
 it, so a run alone is faster.
 
 | Bench | Simulated | Runs | Minutes each |
 |---|---|---|---|
-| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 2.2 to 3.7 |
-| `offset` (core, zero then full scale) | 52 ns | 10 samples | 3.7 to 4.1 |
-| `transfer` (core, 17 inputs) | 296 ns | 3 corners | 21.5 to 37.5 |
+| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 2.0 to 3.3 |
+| `offset` (core, zero then full scale) | 52 ns | 10 samples | 3.1 to 4.1 |
+| `transfer` (core, 17 inputs) | 296 ns | 3 corners | 21.1 to 37.8 |
 | `noise` | .noise | 3 corners | under 0.1 |
-| `powerdown` (two cores) | 102.5 ns | 3 corners | 0.9 to 1.3 |
-| `adc_wake` (whole IP, one window) | 230 ns | 3 corners | 22.4 to 34.1 |
-| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 30.5 for the five |
-| `adc_restart` (whole IP, enable dropped for a cycle) | 370 ns | typical | 39.3 |
+| `powerdown` (two cores) | 102.5 ns | 3 corners | 1.0 to 1.3 |
+| `adc_wake` (whole IP, one window) | 230 ns | 3 corners | 34.1 to 49.5 |
+| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 46.3 for the five |
+| `adc_restart` (whole IP, enable dropped for a cycle) | 370 ns | typical | 59.9 |
 | `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | under 1 |
 | `coupling` (reads the extraction) | none | once | under 0.1 |
 
-`make test` took 60.3 minutes, of which the sign-off of `signoff/tisel.toml` took 56.5, and 366
+`make test` took 80.0 minutes, of which the sign-off of `signoff/tisel.toml` took 76.5, and 471
 minutes of CPU time summed over all its processes (the `time` line that `.ci/run` prints). The
-targets are 45 minutes on 8 cores and 240 CPU minutes, so both are open, down from 75 minutes and
-about 400 CPU minutes at commit 7aed7eb. The CPU sum is inflated by the shared cores, but on a
+targets are 45 minutes on 8 cores and 240 CPU minutes, so both are open. At commit 7aed7eb the
+figures were 75 minutes and about 400 CPU minutes, and at commit d15493d, with the whole-IP benches
+at reltol 3e-4, 60.3 minutes and 366 CPU minutes. The CPU sum is inflated by the shared cores, but on a
 2-core machine the same runs would still take well over two hours, past CI's 120 minutes. The
 longest path is `adc_restart`, which the sign-off starts after the mismatch samples, 17 minutes into
 the run.
@@ -241,7 +242,8 @@ The whole-IP decks ran at reltol 3e-4 until commit 6a595e8. Side by side with th
 1e-4, `adc_wake` at typical gave the same code (603), a first-window error of 0.040% against 0.024%
 and code truth of 0.67 against 0.45 LSB. The code truth moved by more than a tenth of its margin, so
 every bench now runs at 1e-4, which costs the whole-IP runs about half as much CPU again.
-`make sim` starts the same five processes as `adc_convert`. Run on commit 2941679 with one other
-run sharing the machine, it printed the five codes after 19.0 minutes, with 92 CPU minutes in all,
-against a target of 15 minutes (open). Each level is one window of the whole IP, about 18 minutes
-of CPU, so the target cannot be met by running the levels side by side alone.
+`make sim` starts the same five processes as `adc_convert`. Run on commit 2941679, at reltol 3e-4
+and with one other run sharing the machine, it printed the five codes after 19.0 minutes, with 92
+CPU minutes in all, against a target of 15 minutes (open). Each level is one window of the whole
+IP, about 18 minutes of CPU at 3e-4 and half as much again at 1e-4, so running the levels side by
+side cannot meet the target.
