@@ -77,12 +77,16 @@ def code_errors(rows, rises, edges):
     return np.array(worst)
 
 
+def both_clear(row, vco):
+    return row[f"clear_a_{vco}"] == 1 and row[f"clear_b_{vco}"] == 1
+
+
 def disagreements(rows):
     """Windows in which a VCO has both decoders clear and they give different steps."""
     count = 0
     for row in rows:
         for vco in ("p", "n"):
-            if row[f"clear_a_{vco}"] == 1 and row[f"clear_b_{vco}"] == 1 and row[f"steps_a_{vco}"] != row[f"steps_b_{vco}"]:
+            if both_clear(row, vco) and row[f"steps_a_{vco}"] != row[f"steps_b_{vco}"]:
                 count += 1
                 break
     return count
@@ -90,7 +94,7 @@ def disagreements(rows):
 
 def compared(rows):
     """Window and VCO pairs in which both decoders were clear, so their steps could be compared."""
-    return sum(1 for row in rows for vco in ("p", "n") if row[f"clear_a_{vco}"] == 1 and row[f"clear_b_{vco}"] == 1)
+    return sum(1 for row in rows for vco in ("p", "n") if both_clear(row, vco))
 
 
 def unknown_cycles(path):
