@@ -213,7 +213,8 @@ it, so a run alone is faster.
 | `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | under 1 |
 | `coupling` (reads the extraction) | none | once | under 0.1 |
 
-`make test` took 80.0 minutes, of which the sign-off of `signoff/tisel.toml` took 76.5, and 471
+The sign-off prints no CPU time per run, so the table gives each run's wall time, and only the total
+CPU time below is measured. `make test` took 80.0 minutes, of which the sign-off of `signoff/tisel.toml` took 76.5, and 471
 minutes of CPU time summed over all its processes (the `time` line that `.ci/run` prints). The
 targets are 45 minutes on 8 cores and 240 CPU minutes, so both are open. At commit 7aed7eb the
 figures were 75 minutes and about 400 CPU minutes, and at commit d15493d, with the whole-IP benches

@@ -188,6 +188,10 @@ they were met.
   taps drive a 4-device dummy clock input instead of a whole divider, which halved the cost of the
   sampling path. Any XSPICE bridge in the netlist still doubles the number of time points, whether
   or not its input moves, so the whole-IP benches stay about twice as slow per ns as the core.
+- **Loose reltol moved the code truth.** The whole-IP decks ran at reltol 3e-4 with no recorded
+  comparison. Side by side with 1e-4, `adc_wake` at typical gave the same code, but its code truth
+  moved from 0.45 to 0.67 LSB, more than a tenth of its margin, because the phase at the window
+  edges shifts with the accumulated frequency error. Every bench now runs at 1e-4.
 - **Operating point failed in mismatch samples.** The parked circuit's operating point did not
   converge in two of ten mismatch samples, even with gmin and source stepping, so those runs wrote
   nothing. Every bench now starts its transient from a zero state (uic), which is a power-down
