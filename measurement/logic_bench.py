@@ -16,10 +16,16 @@ SOURCES = (TESTBENCH, Path("rtl/tisel_ctrl.sv"), Path("rtl/tisel_model.sv"))
 PROGRAM = "tb_tisel.vvp"
 
 LEVELS = (-0.3, 0.2)
-GRID = 100
+GRID = 50
 WINDOWS = 2
 DROP_WINDOWS = 7
-SKEWS = ("measured", "beyond")
+GATE_SHARE = 0.5
+SETTINGS = {
+    "skew": "taps rising at the measured skew, gate and latch together",
+    "skew_beyond": "taps rising one step beyond the measured skew",
+    "gate_late": "the count gate half a step after the latch aperture",
+    "gate_early": "the count gate half a step before the latch aperture",
+}
 SUMMARY = ("windows", "restart_windows", "failures", "unknown_outputs")
 WINDOW_FIELDS = ("p_open_p", "p_close_p", "steps_p", "truth_p", "clear_a_p", "clear_b_p",
                  "p_open_n", "p_close_n", "steps_n", "truth_n", "clear_a_n", "clear_b_n", "code", "restart")
@@ -106,6 +112,25 @@ def skew_beyond(parameters, vco, volts):
     return skew + math.copysign(step, skew)
 
 
+def changes(parameters, setting, level):
+    """The keys that a setting changes in the typical parameters at a differential level.
+
+    The gate moves by GATE_SHARE of the shorter step of the two VCOs. An early gate is made by a
+    later aperture, so that no delay turns negative."""
+    vinp, vinn = inputs(parameters, level)
+    step = 1 / (10 * max(frequency(parameters, "p", vinp), frequency(parameters, "n", vinn)))
+    sample_delay, gate_delay = number(parameters, "sample_delay"), number(parameters, "gate_delay")
+    if setting == "skew":
+        return {}
+    if setting == "skew_beyond":
+        return {"skew_p": skew_beyond(parameters, "p", vinp), "skew_n": skew_beyond(parameters, "n", vinn)}
+    if setting == "gate_late":
+        return {"gate_delay": sample_delay + GATE_SHARE * step}
+    if setting == "gate_early":
+        return {"sample_delay": gate_delay + GATE_SHARE * step}
+    raise MeasurementError(f"unknown setting {setting!r}")
+
+
 def parse_run(text):
     """Window lines, failure lines and the summary of one testbench run."""
     windows, failures, summary = [], [], {}
@@ -184,18 +209,16 @@ class Bench:
         self.bounds = {vco: quantisation_bound(typical, vco) for vco in "pn"}
         self.runs = []
 
-    def run(self, name, skew, level, phase_p, phase_n, **extra):
+    def run(self, name, setting, level, phase_p, phase_n, **extra):
         vinp, vinn = inputs(self.typical, level)
         parameters = dict(self.typical)
         parameters["phase0_p"] = f"{phase_p:.6g}"
         parameters["phase0_n"] = f"{phase_n:.6g}"
-        if skew == "beyond":
-            parameters["skew_p"] = f"{skew_beyond(self.typical, 'p', vinp):.6g}"
-            parameters["skew_n"] = f"{skew_beyond(self.typical, 'n', vinn):.6g}"
+        parameters.update({key: f"{value:.6g}" for key, value in changes(self.typical, setting, level).items()})
         plusargs = {"vinp": f"{vinp:.6f}", "vinn": f"{vinn:.6f}", "bound_p": f"{self.bounds['p']:.6f}",
                     "bound_n": f"{self.bounds['n']:.6f}", "windows": WINDOWS, **extra}
         result = simulate(self.folder, self.program, name, parameters, plusargs)
-        result.update(name=name, skew=skew, level=level, phase_p=phase_p, phase_n=phase_n)
+        result.update(name=name, setting=setting, level=level, phase_p=phase_p, phase_n=phase_n)
         self.runs.append(result)
         return result
 
@@ -203,8 +226,8 @@ class Bench:
 def grid_starts(index):
     """Start phases of P and N for one run of the grid, in steps.
 
-    Over GRID runs each VCO starts at every tenth of a step, so its window edges fall at every
-    position and at ten places within it. N takes the grid in another order, so the two VCOs
+    Over GRID runs each VCO starts at every 10/GRID of a step, so its window edges fall at every
+    position and at several places within it. N takes the grid in another order, so the two VCOs
     meet in other pairs."""
     step = 10 / GRID
     return step * index, step * ((37 * index + 11) % GRID)
@@ -233,17 +256,17 @@ def find_case(walk, case):
 def coverage(runs):
     """Misses of the walk: window edges not seen at a position, cases not met, a restart not checked."""
     misses = []
-    for skew in SKEWS:
-        windows = [window for result in runs if result["skew"] == skew for window in result["windows"]]
+    for setting in SETTINGS:
+        windows = [window for result in runs if result["setting"] == setting for window in result["windows"]]
         for vco in "pn":
             for edge in ("open", "close"):
                 seen = {window[f"p_{edge}_{vco}"] for window in windows}
                 for position in sorted(set(range(10)) - seen):
-                    misses.append(f"{skew} skew: no window {edge}s VCO {vco.upper()} at position {position}")
+                    misses.append(f"{setting}: no window {edge}s VCO {vco.upper()} at position {position}")
         for label, ((vco_1, ring_1), (vco_2, ring_2)) in CASES.items():
             if not any(not window[f"clear_{ring_1}_{vco_1}"] and not window[f"clear_{ring_2}_{vco_2}"]
                        for window in windows):
-                misses.append(f"{skew} skew: no window with {label}")
+                misses.append(f"{setting}: no window with {label}")
     drops = [result for result in runs if result.get("drop")]
     if not drops or any(result["summary"]["restart_windows"] == 0 for result in drops):
         misses.append("no full window was checked after the enable drop")
@@ -265,31 +288,32 @@ def measure(folder):
     started = time.monotonic()
     (folder / "logic.log").unlink(missing_ok=True)
     typical = read_parameters(PARAMS)
-    for key in ("vcm", "skew_p", "skew_n", "phase0_p", "phase0_n"):
+    for key in ("vcm", "skew_p", "skew_n", "phase0_p", "phase0_n", "sample_delay", "gate_delay"):
         number(typical, key)
     program = compile_bench(folder)
     bench = Bench(folder, program, typical)
     say(folder, f"logic: quantisation bound {bench.bounds['p']:.4f} steps (P), {bench.bounds['n']:.4f} steps (N)")
 
     # Walk both window edges of both VCOs through the ten positions and within each step
-    for skew in SKEWS:
-        grid = [bench.run(f"{skew}_grid{index}", skew, LEVELS[0], *grid_starts(index), windows=1)
+    for setting, description in SETTINGS.items():
+        say(folder, f"logic: {setting}: {description}")
+        grid = [bench.run(f"{setting}_grid{index}", setting, LEVELS[0], *grid_starts(index), windows=1)
                 for index in range(GRID)]
         for k in range(10):
-            bench.run(f"{skew}_walk{k}", skew, LEVELS[1], k, walk_phase_n(k))
+            bench.run(f"{setting}_walk{k}", setting, LEVELS[1], k, walk_phase_n(k))
 
         # Start each VCO where one of its rings has no clear counter
         for case_index, (label, case) in enumerate(CASES.items()):
             starts = find_case(grid, case)
             if starts is None:
-                say(folder, f"logic: {skew} skew: the grid gave no start for {label}")
+                say(folder, f"logic: {setting}: the grid gave no start for {label}")
                 continue
-            bench.run(f"{skew}_case{case_index}", skew, LEVELS[0], *starts)
+            bench.run(f"{setting}_case{case_index}", setting, LEVELS[0], *starts)
 
     # Drop enable for a cycle, then start with enable rising at time zero
-    result = bench.run("restart", "measured", LEVELS[1], 4, 7, drop=1, windows=DROP_WINDOWS)
+    result = bench.run("restart", "skew", LEVELS[1], 4, 7, drop=1, windows=DROP_WINDOWS)
     result["drop"] = True
-    result = bench.run("time_zero", "measured", LEVELS[0], 2, 8, start="zero")
+    result = bench.run("time_zero", "skew", LEVELS[0], 2, 8, start="zero")
     result["start"] = "zero"
 
     misses = coverage(bench.runs)

@@ -25,7 +25,8 @@ def run_output(windows=2, failures=1, unknown=3, restart=0, skip=None):
 
 def parameters(steps_p=None, skew="2e-11"):
     values = {"vcm": "0.25", "f0_p": "5e8", "k1_p": "8e8", "k2_p": "1e8", "k3_p": "-2e8",
-              "f0_n": "4e8", "k1_n": "8e8", "k2_n": "0", "k3_n": "0", "skew_p": skew, "skew_n": "0"}
+              "f0_n": "4e8", "k1_n": "8e8", "k2_n": "0", "k3_n": "0", "skew_p": skew, "skew_n": "0",
+              "sample_delay": "6e-11", "gate_delay": "7e-11"}
     for vco, steps in (("p", steps_p or [0.1] * 10), ("n", [0.1] * 10)):
         values.update({f"step_{vco}_{k}": str(step) for k, step in enumerate(steps)})
     return values
@@ -88,6 +89,22 @@ def test_skew_one_step_beyond():
     assert logic_bench.inputs(values, 0.3) == pytest.approx((0.4, 0.1))
 
 
+def test_settings_move_the_skew_or_the_gate():
+    print("logic bench: each setting changes only its own keys, by the step of the faster VCO")
+    values = parameters()
+    assert logic_bench.changes(values, "skew", 0.0) == {}
+    beyond = logic_bench.changes(values, "skew_beyond", 0.4)
+    assert beyond["skew_p"] == pytest.approx(2e-11 + 1 / (10 * logic_bench.frequency(values, "p", 0.45)))
+    assert beyond["skew_n"] == pytest.approx(1 / 2.4e9)
+    step = 1 / (10 * 5e8)
+    assert logic_bench.changes(values, "gate_late", 0.0) == {"gate_delay": pytest.approx(6e-11 + step / 2)}
+    assert logic_bench.changes(values, "gate_early", 0.0) == {"sample_delay": pytest.approx(7e-11 + step / 2)}
+    faster_n = {**values, "f0_n": "8e8"}
+    assert logic_bench.changes(faster_n, "gate_late", 0.0)["gate_delay"] == pytest.approx(6e-11 + 1 / 16e9)
+    with pytest.raises(MeasurementError):
+        logic_bench.changes(values, "gate_sideways", 0.0)
+
+
 def test_parameters_are_read_and_garbled_ones_fail(tmp_path):
     print("logic bench: parameter files are read, and garbled or missing ones fail")
     path = tmp_path / "typical.params"
@@ -111,16 +128,16 @@ def test_parameters_are_read_and_garbled_ones_fail(tmp_path):
 def covered_runs():
     """Runs whose windows meet every position, both cases, the restart and the start at time zero."""
     runs = []
-    for skew in logic_bench.SKEWS:
+    for setting in logic_bench.SETTINGS:
         windows = []
         for k in range(10):
             windows.append({**FIELDS, "window": 0, "p_open_p": k, "p_close_p": (k + 5) % 10,
                             "p_open_n": (k + 3) % 10, "p_close_n": (k + 7) % 10})
         windows[0].update(clear_a_p=0, clear_b_n=0)
         windows[1].update(clear_b_p=0, clear_a_n=0)
-        runs.append({"skew": skew, "windows": windows, "summary": {"restart_windows": 0}})
-    runs.append({"skew": "measured", "windows": [], "summary": {"restart_windows": 3}, "drop": True})
-    runs.append({"skew": "measured", "windows": [], "summary": {"restart_windows": 0}, "start": "zero"})
+        runs.append({"setting": setting, "windows": windows, "summary": {"restart_windows": 0}})
+    runs.append({"setting": "skew", "windows": [], "summary": {"restart_windows": 3}, "drop": True})
+    runs.append({"setting": "skew", "windows": [], "summary": {"restart_windows": 0}, "start": "zero"})
     return runs
 
 
@@ -134,17 +151,17 @@ def test_each_gap_is_a_miss():
     runs = covered_runs()
     runs[1]["windows"][4]["p_close_n"] = (4 + 8) % 10
     misses = logic_bench.coverage(runs)
-    assert misses == ["beyond skew: no window closes VCO N at position 1"]
+    assert misses == ["skew_beyond: no window closes VCO N at position 1"]
 
     runs = covered_runs()
     runs[0]["windows"][1]["clear_a_n"] = 1
-    assert logic_bench.coverage(runs) == ["measured skew: no window with P without ring B, N without ring A"]
+    assert logic_bench.coverage(runs) == ["skew: no window with P without ring B, N without ring A"]
 
     runs = covered_runs()
-    runs[2]["summary"]["restart_windows"] = 0
+    runs[-2]["summary"]["restart_windows"] = 0
     assert logic_bench.coverage(runs) == ["no full window was checked after the enable drop"]
 
-    assert logic_bench.coverage(covered_runs()[:3]) == ["no run raised enable at time zero"]
+    assert logic_bench.coverage(covered_runs()[:-1]) == ["no run raised enable at time zero"]
 
 
 def test_a_case_is_found_in_the_walk():

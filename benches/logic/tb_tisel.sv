@@ -53,9 +53,9 @@ module tb_tisel;
         void'($value$plusargs("drop=%d", drop_window));
     endtask
 
-    // Read the true phase at this instant from the model's next two updates. The model
-    // moves phase_p and phase_n once a time step, so the value at the edge itself can be
-    // a step old; the input is held, so the phase is a straight line between updates.
+    // Read the true phase at this instant back from the model's next two updates. The model
+    // moves phase_p and phase_n only at some of its own events, so the value at the edge
+    // itself can be old. The input is held, so the phase is a straight line between updates.
     task automatic true_phase(output real value_p, output real value_n);
         real now;
 
@@ -222,7 +222,7 @@ module tb_tisel;
 
     // Stop a run whose windows never come
     task automatic stop_late;
-        #(200000 * (windows_wanted + (drop_window >= 0 ? 2 : 1)) + 50000);
+        #(200000 * (windows_wanted + 2) + 100000);
         failures++;
         $display("FAIL %s stopped after %0d of %0d windows", label, checked, windows_wanted);
     endtask
