@@ -15,7 +15,13 @@ TESTBENCH = Path("benches/logic/tb_tisel.sv")
 SOURCES = (TESTBENCH, Path("rtl/tisel_ctrl.sv"), Path("rtl/tisel_model.sv"))
 PROGRAM = "tb_tisel.vvp"
 
-LEVELS = (-0.3, 0.2)
+# Differential inputs off the 50 mV grid, so that a window's advance is no whole number of steps
+LEVELS = (-0.3137, 0.2291)
+
+# The model places its events on Icarus's 1 ps grid, and the phase read back from its updates
+# carries about 0.004 steps of that at 7e9 steps/s. The bound is widened by this much, far
+# below the one step that a miscounted edge adds.
+READ_ALLOWANCE = 0.01
 GRID = 50
 WINDOWS = 2
 DROP_WINDOWS = 7
@@ -206,7 +212,7 @@ class Bench:
 
     def __init__(self, folder, program, typical):
         self.folder, self.program, self.typical = folder, program, typical
-        self.bounds = {vco: quantisation_bound(typical, vco) for vco in "pn"}
+        self.bounds = {vco: quantisation_bound(typical, vco) + READ_ALLOWANCE for vco in "pn"}
         self.runs = []
 
     def run(self, name, setting, level, phase_p, phase_n, **extra):
@@ -292,7 +298,8 @@ def measure(folder):
         number(typical, key)
     program = compile_bench(folder)
     bench = Bench(folder, program, typical)
-    say(folder, f"logic: quantisation bound {bench.bounds['p']:.4f} steps (P), {bench.bounds['n']:.4f} steps (N)")
+    say(folder, f"logic: decoded steps may differ from the true advance by {bench.bounds['p']:.4f} steps (P) "
+                f"and {bench.bounds['n']:.4f} steps (N), {READ_ALLOWANCE} of it for reading the phase back")
 
     # Walk both window edges of both VCOs through the ten positions and within each step
     for setting, description in SETTINGS.items():

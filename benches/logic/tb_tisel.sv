@@ -53,28 +53,42 @@ module tb_tisel;
         void'($value$plusargs("drop=%d", drop_window));
     endtask
 
-    // Read the true phase at this instant back from the model's next two updates. The model
-    // moves phase_p and phase_n only at some of its own events, so the value at the edge
-    // itself can be old. The input is held, so the phase is a straight line between updates.
+    // Read the true phase at this instant back from the model's updates over the next 5 ns.
+    // The model moves phase_p and phase_n only at some of its own events, and places them on
+    // the 1 ps grid, so a line is fitted through every update and read at the edge. The input
+    // is held, so the phase is a straight line there.
+    localparam real FIT_SPAN = 5000.0;
+
     task automatic true_phase(output real value_p, output real value_n);
         real now;
 
         now = $realtime;
         fork
-            line_back(0, now, value_p);
-            line_back(1, now, value_n);
+            fit_back(0, now, value_p);
+            fit_back(1, now, value_n);
         join
     endtask
 
-    task automatic line_back(input int v, input real now, output real value);
-        real first_time, first_phase;
+    task automatic fit_back(input int v, input real now, output real value);
+        real t, phase, count, sum_t, sum_p, sum_tt, sum_tp, slope;
 
-        if (v == 0) @(phase_p); else @(phase_n);
-        first_time = $realtime;
-        first_phase = v == 0 ? phase_p : phase_n;
-        if (v == 0) @(phase_p); else @(phase_n);
-        value = first_phase - (first_time - now) * ((v == 0 ? phase_p : phase_n) - first_phase)
-                / ($realtime - first_time);
+        count = 0.0;
+        sum_t = 0.0;
+        sum_p = 0.0;
+        sum_tt = 0.0;
+        sum_tp = 0.0;
+        while (count < 2.0 || $realtime - now < FIT_SPAN) begin
+            if (v == 0) @(phase_p); else @(phase_n);
+            t = $realtime - now;
+            phase = v == 0 ? phase_p : phase_n;
+            count += 1.0;
+            sum_t += t;
+            sum_p += phase;
+            sum_tt += t * t;
+            sum_tp += t * phase;
+        end
+        slope = (count * sum_tp - sum_t * sum_p) / (count * sum_tt - sum_t * sum_t);
+        value = (sum_p - slope * sum_t) / count;
     endtask
 
     // Pair each open sample with its close sample
