@@ -41,6 +41,12 @@ CASES = {
 }
 RUN_SECONDS = 120
 
+# Long runs under gate skew, one for each distance from the open to the close position
+PAIR_SETTINGS = ("gate_late", "gate_early")
+PAIR_WINDOWS = 30
+PAIR_DRIFT = 1.07
+WINDOW_SECONDS = 200e-9
+
 
 def say(folder, text):
     """Report progress and failures on stderr, and keep them in logic.log of the run folder."""
@@ -118,12 +124,11 @@ def skew_beyond(parameters, vco, volts):
     return skew + math.copysign(step, skew)
 
 
-def changes(parameters, setting, level):
-    """The keys that a setting changes in the typical parameters at a differential level.
+def changes(parameters, setting, vinp, vinn):
+    """The keys that a setting changes in the typical parameters at these inputs.
 
     The gate moves by GATE_SHARE of the shorter step of the two VCOs. An early gate is made by a
     later aperture, so that no delay turns negative."""
-    vinp, vinn = inputs(parameters, level)
     step = 1 / (10 * max(frequency(parameters, "p", vinp), frequency(parameters, "n", vinn)))
     sample_delay, gate_delay = number(parameters, "sample_delay"), number(parameters, "gate_delay")
     if setting == "skew":
@@ -135,6 +140,45 @@ def changes(parameters, setting, level):
     if setting == "gate_early":
         return {"sample_delay": gate_delay + GATE_SHARE * step}
     raise MeasurementError(f"unknown setting {setting!r}")
+
+
+def own_input(parameters, vco, target):
+    """The input within 0.2 V of the common mode at which a VCO runs at target Hz, or None."""
+    vcm = number(parameters, "vcm")
+    low, high = vcm - 0.2, vcm + 0.2
+    below, above = frequency(parameters, vco, low) - target, frequency(parameters, vco, high) - target
+    if below * above > 0:
+        return None
+    for _ in range(60):
+        middle = (low + high) / 2
+        error = frequency(parameters, vco, middle) - target
+        if (error > 0) == (above > 0):
+            high, above = middle, error
+        else:
+            low, below = middle, error
+    return (low + high) / 2
+
+
+def pair_input(parameters, vco, offset):
+    """An input at which the close position of every window lies offset positions after the open one.
+
+    Each window then advances 10 m + PAIR_DRIFT steps, so the open position moves on by about one
+    a window and meets every place within a step over the run. The gate's 0.9 of that ends 0.96
+    of a step past a whole number, so the close position almost always lies round(0.9 (10 m +
+    PAIR_DRIFT)) positions on. Of the m that give the offset, the one nearest f0 is taken."""
+    f0 = number(parameters, f"f0_{vco}")
+    found = []
+    for m in range(1, 500):
+        advance = 10 * m + PAIR_DRIFT
+        if round(0.9 * advance) % 10 != offset:
+            continue
+        target = advance / (10 * WINDOW_SECONDS)
+        volts = own_input(parameters, vco, target)
+        if volts is not None:
+            found.append((abs(target - f0), volts))
+    if not found:
+        raise MeasurementError(f"VCO {vco.upper()} reaches no frequency that closes {offset} positions after it opens")
+    return min(found)[1]
 
 
 def parse_run(text):
@@ -215,12 +259,13 @@ class Bench:
         self.bounds = {vco: quantisation_bound(typical, vco) + READ_ALLOWANCE for vco in "pn"}
         self.runs = []
 
-    def run(self, name, setting, level, phase_p, phase_n, **extra):
-        vinp, vinn = inputs(self.typical, level)
+    def run(self, name, setting, level, phase_p, phase_n, volts=None, **extra):
+        vinp, vinn = volts or inputs(self.typical, level)
         parameters = dict(self.typical)
         parameters["phase0_p"] = f"{phase_p:.6g}"
         parameters["phase0_n"] = f"{phase_n:.6g}"
-        parameters.update({key: f"{value:.6g}" for key, value in changes(self.typical, setting, level).items()})
+        moved = changes(self.typical, setting, vinp, vinn)
+        parameters.update({key: f"{value:.6g}" for key, value in moved.items()})
         plusargs = {"vinp": f"{vinp:.6f}", "vinn": f"{vinn:.6f}", "bound_p": f"{self.bounds['p']:.6f}",
                     "bound_n": f"{self.bounds['n']:.6f}", "windows": WINDOWS, **extra}
         result = simulate(self.folder, self.program, name, parameters, plusargs)
@@ -273,6 +318,12 @@ def coverage(runs):
             if not any(not window[f"clear_{ring_1}_{vco_1}"] and not window[f"clear_{ring_2}_{vco_2}"]
                        for window in windows):
                 misses.append(f"{setting}: no window with {label}")
+    for setting in PAIR_SETTINGS:
+        windows = [window for result in runs if result["setting"] == setting for window in result["windows"]]
+        for vco in "pn":
+            seen = {(window[f"p_open_{vco}"], window[f"p_close_{vco}"]) for window in windows}
+            for pair in sorted({(o, c) for o in range(10) for c in range(10)} - seen):
+                misses.append(f"{setting}: no window of VCO {vco.upper()} opens at {pair[0]} and closes at {pair[1]}")
     drops = [result for result in runs if result.get("drop")]
     if not drops or any(result["summary"]["restart_windows"] == 0 for result in drops):
         misses.append("no full window was checked after the enable drop")
@@ -316,6 +367,13 @@ def measure(folder):
                 say(folder, f"logic: {setting}: the grid gave no start for {label}")
                 continue
             bench.run(f"{setting}_case{case_index}", setting, LEVELS[0], *starts)
+
+    # Meet every pair of open and close positions under gate skew
+    for setting in PAIR_SETTINGS:
+        say(folder, f"logic: {setting}: every open and close position pair")
+        for offset in range(10):
+            volts = pair_input(typical, "p", offset), pair_input(typical, "n", (offset + 3) % 10)
+            bench.run(f"{setting}_pairs{offset}", setting, None, 0, 0, volts=volts, windows=PAIR_WINDOWS)
 
     # Drop enable for a cycle, then start with enable rising at time zero
     result = bench.run("restart", "skew", LEVELS[1], 4, 7, drop=1, windows=DROP_WINDOWS)

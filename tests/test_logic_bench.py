@@ -92,17 +92,34 @@ def test_skew_one_step_beyond():
 def test_settings_move_the_skew_or_the_gate():
     print("logic bench: each setting changes only its own keys, by the step of the faster VCO")
     values = parameters()
-    assert logic_bench.changes(values, "skew", 0.0) == {}
-    beyond = logic_bench.changes(values, "skew_beyond", 0.4)
+    assert logic_bench.changes(values, "skew", 0.25, 0.25) == {}
+    beyond = logic_bench.changes(values, "skew_beyond", 0.45, 0.05)
     assert beyond["skew_p"] == pytest.approx(2e-11 + 1 / (10 * logic_bench.frequency(values, "p", 0.45)))
     assert beyond["skew_n"] == pytest.approx(1 / 2.4e9)
     step = 1 / (10 * 5e8)
-    assert logic_bench.changes(values, "gate_late", 0.0) == {"gate_delay": pytest.approx(6e-11 + step / 2)}
-    assert logic_bench.changes(values, "gate_early", 0.0) == {"sample_delay": pytest.approx(7e-11 + step / 2)}
+    assert logic_bench.changes(values, "gate_late", 0.25, 0.25) == {"gate_delay": pytest.approx(6e-11 + step / 2)}
+    assert logic_bench.changes(values, "gate_early", 0.25, 0.25) == {"sample_delay": pytest.approx(7e-11 + step / 2)}
     faster_n = {**values, "f0_n": "8e8"}
-    assert logic_bench.changes(faster_n, "gate_late", 0.0)["gate_delay"] == pytest.approx(6e-11 + 1 / 16e9)
+    assert logic_bench.changes(faster_n, "gate_late", 0.25, 0.25)["gate_delay"] == pytest.approx(6e-11 + 1 / 16e9)
     with pytest.raises(MeasurementError):
-        logic_bench.changes(values, "gate_sideways", 0.0)
+        logic_bench.changes(values, "gate_sideways", 0.25, 0.25)
+
+
+def test_pair_inputs_close_at_each_offset():
+    print("logic bench: each pair input drifts 1.07 steps a window and closes its offset on")
+    values = parameters()
+    for vco in "pn":
+        for offset in range(10):
+            volts = logic_bench.pair_input(values, vco, offset)
+            assert abs(volts - 0.25) <= 0.2
+            advance = logic_bench.frequency(values, vco, volts) * 10 * 200e-9
+            assert advance % 10 == pytest.approx(1.07, abs=1e-6)
+            assert round(0.9 * advance) % 10 == offset
+    assert logic_bench.own_input(values, "p", 5e8) == pytest.approx(0.25)
+    assert logic_bench.own_input(values, "n", 2.4e8) == pytest.approx(0.05)
+    assert logic_bench.own_input(values, "p", 2e9) is None
+    with pytest.raises(MeasurementError):
+        logic_bench.pair_input({**values, "k1_p": "1e6"}, "p", 3)
 
 
 def test_parameters_are_read_and_garbled_ones_fail(tmp_path):
@@ -135,6 +152,9 @@ def covered_runs():
                             "p_open_n": (k + 3) % 10, "p_close_n": (k + 7) % 10})
         windows[0].update(clear_a_p=0, clear_b_n=0)
         windows[1].update(clear_b_p=0, clear_a_n=0)
+        if setting in logic_bench.PAIR_SETTINGS:
+            windows += [{**FIELDS, "window": 0, "p_open_p": o, "p_close_p": c, "p_open_n": c, "p_close_n": o}
+                        for o in range(10) for c in range(10)]
         runs.append({"setting": setting, "windows": windows, "summary": {"restart_windows": 0}})
     runs.append({"setting": "skew", "windows": [], "summary": {"restart_windows": 3}, "drop": True})
     runs.append({"setting": "skew", "windows": [], "summary": {"restart_windows": 0}, "start": "zero"})
@@ -152,6 +172,13 @@ def test_each_gap_is_a_miss():
     runs[1]["windows"][4]["p_close_n"] = (4 + 8) % 10
     misses = logic_bench.coverage(runs)
     assert misses == ["skew_beyond: no window closes VCO N at position 1"]
+
+    runs = covered_runs()
+    gate_late = runs[list(logic_bench.SETTINGS).index("gate_late")]
+    for window in gate_late["windows"]:
+        if (window["p_open_p"], window["p_close_p"]) == (6, 1):
+            window["p_close_p"] = 2
+    assert logic_bench.coverage(runs) == ["gate_late: no window of VCO P opens at 6 and closes at 1"]
 
     runs = covered_runs()
     runs[0]["windows"][1]["clear_a_n"] = 1
