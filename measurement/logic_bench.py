@@ -27,7 +27,7 @@ WINDOWS = 2
 DROP_WINDOWS = 7
 GATE_SHARE = 0.5
 SETTINGS = {
-    "skew": "taps rising at the measured skew, gate and latch together",
+    "skew": "taps rising at the measured skew, gate and latch at their typical delays",
     "skew_beyond": "taps rising one step beyond the measured skew",
     "gate_late": "the count gate half a step after the latch aperture",
     "gate_early": "the count gate half a step before the latch aperture",
@@ -290,7 +290,7 @@ def walk_phase_n(k):
 
 
 def find_case(walk, case):
-    """Start steps of P and N and a window in which both VCOs lose the rings of the case."""
+    """Start phases of P and N from the grid at which both lose the rings of the case in one window, or None."""
     (vco_1, ring_1), (vco_2, ring_2) = case
     lost = {}
     for result in walk:
