@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup logic layout layout-plot sim deadband crossed test pytest signoff clean
+.PHONY: all setup logic layout layout-plot sim model deadband crossed test pytest signoff clean
 
 all: logic
 
@@ -43,6 +43,11 @@ layout-plot: layout
 # convert five DC inputs on the whole IP at typical and print the codes
 sim: setup logic
 	signoff sim $(CONFIG) adc_convert --corner typical | grep -E "code_|reversals|code_error|typical:"
+
+# convert a -1 dBFS sine through the model from its committed parameters and print the SNDR
+CORNER ?= slow
+model: setup
+	$(PYTHON) -m measurement.model_sndr model/$(CORNER).params $(BUILD)/model/$(CORNER)
 
 # convert a few mV around 0 V on the extracted rings, where the two VCOs could lock
 deadband: setup logic layout

@@ -37,7 +37,7 @@ module tb_convert;
     // Windows before the first printed code
     localparam int SKIP = 2;
 
-    int windows, fd, unknown;
+    int windows, first, fd, unknown;
     int level_count;
     int level_index = 0;
     real levels [$];
@@ -67,6 +67,13 @@ module tb_convert;
         end
     end
 
+    // Log the phase of both VCOs at each change, for the frequency at each level
+    int phase_fd = 0;
+
+    always @(phase_p or phase_n)
+        if (phase_fd != 0 && level_index >= 0 && opened >= SKIP)
+            $fdisplay(phase_fd, "%0d %0.1f %0.9f %0.9f", level_index, $realtime, phase_p, phase_n);
+
     // Hold a DC level for whole windows, changing it while the gate is closed
     task automatic run_levels;
         for (level_index = 0; level_index < level_count; level_index++) begin
@@ -76,38 +83,57 @@ module tb_convert;
         level_index = -1;
     endtask
 
-    // Drive the sine, updating the input every INPUT_STEP
+    // Drive the sine, updating the input every INPUT_STEP. Its time runs from the opening of the
+    // first printed window, moved on by first windows, so runs of consecutive stretches join up.
+    localparam real WINDOW = 200000.0;
+    localparam real ORIGIN = 445000.0;
+
     task automatic run_sine;
         real t;
         while (printed < windows) begin
-            t = $realtime * 1e-12;
+            t = ($realtime - ORIGIN + first * WINDOW) * 1e-12;
             vd = amplitude * $sin(2.0 * 3.14159265358979323846 * frequency * t + start_phase);
             #(INPUT_STEP);
         end
     endtask
 
+    always @(posedge count_en)
+        if (opened == SKIP + 1 && $realtime != ORIGIN)
+            $fatal(1, "tb_convert: the first printed window opened at %0.0f ps, not %0.0f ps", $realtime, ORIGIN);
+
     initial begin
         real number;
         int in_fd;
+        string name;
 
         if (!$value$plusargs("windows=%d", windows)) windows = 16;
         if (!$value$plusargs("codes=%s", path)) path = "codes.txt";
+        if (!$value$plusargs("first=%d", first)) first = 0;
         unknown = 0;
         level_count = 1;
-        if ($value$plusargs("levels=%s", mode)) begin
-            in_fd = $fopen(mode, "r");
-            if (in_fd == 0) $fatal(1, "tb_convert: cannot open %s", mode);
+        mode = "sine";
+
+        // Read the levels, or the sine
+        if ($value$plusargs("levels=%s", name)) begin
+            in_fd = $fopen(name, "r");
+            if (in_fd == 0) $fatal(1, "tb_convert: cannot open %s", name);
             while ($fscanf(in_fd, "%g", number) == 1)
                 levels.push_back(number);
+            if (!$feof(in_fd)) $fatal(1, "tb_convert: %s holds a line that is not a level", name);
             $fclose(in_fd);
             level_count = levels.size();
-            if (level_count == 0) $fatal(1, "tb_convert: no level in %s", mode);
+            if (level_count == 0) $fatal(1, "tb_convert: no level in %s", name);
             mode = "levels";
         end else begin
             if (!$value$plusargs("amplitude=%g", amplitude)) $fatal(1, "tb_convert: give +levels=PATH or +amplitude=V");
             if (!$value$plusargs("frequency=%g", frequency)) $fatal(1, "tb_convert: no +frequency=HZ");
             if (!$value$plusargs("phase=%g", start_phase)) start_phase = 0.0;
-            mode = "sine";
+        end
+
+        // Open the outputs
+        if ($value$plusargs("phases=%s", name)) begin
+            phase_fd = $fopen(name, "w");
+            if (phase_fd == 0) $fatal(1, "tb_convert: cannot write %s", name);
         end
         fd = $fopen(path, "w");
         if (fd == 0) $fatal(1, "tb_convert: cannot write %s", path);
@@ -122,6 +148,7 @@ module tb_convert;
             run_sine;
         wait (printed >= windows * level_count);
         $fclose(fd);
+        if (phase_fd != 0) $fclose(phase_fd);
         $display("codes = %0d", printed);
         $display("unknown_codes = %0d", unknown);
         $finish;

@@ -1,0 +1,67 @@
+# Real-number model with tisel_ctrl in Icarus
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measurement import model_fit, model_run, spectrum
+from measurement.waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+GATE = 180e-9
+INPUTS = np.array([-0.4, -0.137, 0.0, 0.011, 0.25, 0.4])
+
+
+def parameters():
+    """Parameters with a cubic in each VCO, uneven steps, skews and odd start phases."""
+    values = {"vcm": 0.25, "f0_p": 4.63e8, "k1_p": 3.9e8, "k2_p": -2e7, "k3_p": -5e7,
+              "f0_n": 4.71e8, "k1_n": 4.05e8, "k2_n": 1e7, "k3_n": -3e7,
+              "skew_p": 35e-12, "skew_n": -20e-12, "phase0_p": 3.7, "phase0_n": 8.2, "start_delay": 10e-9,
+              "sample_delay": 60e-12, "gate_delay": 60e-12, "latch_delay": 80e-12, "divider_delay": 100e-12}
+    rng = np.random.default_rng(7)
+    for vco in "pn":
+        steps = 0.1 + rng.uniform(-0.012, 0.012, 10)
+        steps /= steps.sum()
+        values.update({f"step_{vco}_{index}": float(share) for index, share in enumerate(steps)})
+    return values
+
+
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog or vvp is not installed")
+    return model_run.compile_bench(ROOT, tmp_path_factory.mktemp("model"))
+
+
+def test_dc_codes_follow_the_frequencies(program, tmp_path):
+    print("model: mean codes at six DC inputs against 10 steps x 180 ns x (fP - fN)")
+    path = tmp_path / "test.params"
+    model_fit.write_parameters(path, parameters(), ["test"])
+    means, log = model_run.levels(program, tmp_path / "run", path, INPUTS, 40, phases=True)
+    expected = 10 * GATE * model_fit.differential_frequency(parameters(), INPUTS)
+    assert np.max(np.abs(means - expected)) < 1.0
+
+    # each VCO's own frequency from its phase
+    found = model_run.frequencies(log, INPUTS.size)
+    for index, vco in enumerate("pn"):
+        cubic = [parameters()[f"{key}_{vco}"] for key in ("f0", "k1", "k2", "k3")]
+        assert found[:, index] == pytest.approx(model_fit.evaluate(cubic, model_fit.own_input(vco, INPUTS)), rel=1e-4)
+
+
+def test_sine_codes_follow_the_input(program, tmp_path):
+    print("model: a sine in two joined stretches is one clean tone")
+    path = tmp_path / "test.params"
+    model_fit.write_parameters(path, parameters(), ["test"])
+    codes = model_run.sine(program, tmp_path / "sine", path, 0.356, 67 * 5e6 / 256, 256, 2)
+    assert spectrum.sndr_db(codes, 67) > 40.0
+
+
+def test_missing_key_stops_the_model(program, tmp_path):
+    print("model: a parameter file without skew_n stops the run")
+    path = tmp_path / "bad.params"
+    model_fit.write_parameters(path, parameters(), ["test"])
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("skew_n")) + "\n")
+    with pytest.raises(MeasurementError):
+        model_run.levels(program, tmp_path / "run", path, INPUTS[:1], 2)
