@@ -20,7 +20,6 @@ GROUPS = ((0, 6), (6, 12), (12, 17))
 RING_LEVELS = 6
 FIRST = 40e-9
 STEP = 16e-9
-RELEASE = 5e-9
 PROCESSES = 4
 
 # Fixed delays of the latch and divider paths, estimated from the kit buffers' loads; only their
@@ -119,11 +118,6 @@ def ring_deck(header, netlist, root, currents):
                            stop=stop * 1e9, raw="rings.raw"))
 
 
-def gm_deck(header, netlist):
-    """The transconductor alone, DC input against the voltage its outputs are held at."""
-    return "* tisel model bench, transconductor transfer\n" + includes(header, netlist) + GM_BODY
-
-
 GM_BODY = """
 vsa vdda 0 {vdd}
 vsb vbias 0 {vdd}
@@ -159,6 +153,11 @@ write gm.raw v(difference) v(load) i(vsense_p) i(vsense_n)
 .endc
 .end
 """
+
+
+def gm_deck(header, netlist):
+    """The transconductor alone, DC input against the voltage its outputs are held at."""
+    return "* tisel model bench, transconductor transfer\n" + includes(header, netlist) + GM_BODY
 
 
 def check_log(place, raw):

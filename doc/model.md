@@ -34,8 +34,9 @@ value, `#` starts a comment, and an unknown, missing or garbled key stops the si
 | `latch_delay`, `divider_delay` | s | from the aperture to `taps`, and from a tap's fall to `tspc_q` |
 
 The outputs `phase_p` and `phase_n` give each VCO's phase in steps (ten a period), starting at
-`phase0` when the VCO starts. A tap at comb position k falls when the phase passes 10 times the sum
-of the steps before it.
+`phase0` when the VCO starts. They are updated at every fall of A0 and at each latch aperture, so
+read them just after a sample edge. A tap at comb position k falls when the phase passes 10 times
+the sum of the steps before it.
 
 ## Characterisation
 
