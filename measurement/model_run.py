@@ -17,7 +17,7 @@ SETTLE = 25e-9
 
 def compile_bench(root, folder):
     """Compile the conversion bench around the model and the real tisel_ctrl."""
-    program = folder / "tb_convert.vvp"
+    program = (folder / "tb_convert.vvp").resolve()
     run = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(root / source) for source in SOURCES],
                          capture_output=True, text=True)
     if run.returncode != 0:

@@ -65,3 +65,13 @@ def test_missing_key_stops_the_model(program, tmp_path):
     path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("skew_n")) + "\n")
     with pytest.raises(MeasurementError):
         model_run.levels(program, tmp_path / "run", path, INPUTS[:1], 2)
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+def test_committed_parameters_are_complete(corner):
+    print(f"model: model/{corner}.params says it is generated and holds every key")
+    path = ROOT / "model" / f"{corner}.params"
+    assert "generated" in path.read_text().splitlines()[0]
+    values = model_fit.read_parameters(path)
+    assert sum(values[f"step_p_{index}"] for index in range(10)) == pytest.approx(1.0, abs=1e-6)
+    assert sum(values[f"step_n_{index}"] for index in range(10)) == pytest.approx(1.0, abs=1e-6)
