@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup logic layout layout-plot sim deadband crossed test pytest signoff clean
+.PHONY: all setup logic flow layout layout-plot sim deadband crossed test pytest signoff clean
 
 all: logic
 
@@ -22,13 +22,26 @@ $(VENV)/.installed: requirements.txt
 # compile the conversion logic for d_cosim and check that it synthesises
 logic: $(BUILD)/tisel_ctrl.vvp $(BUILD)/tisel_ctrl_synth.json
 
-$(BUILD)/tisel_ctrl.vvp: rtl/tisel_ctrl.sv rtl/tisel_ctrl_cosim.sv
-	@mkdir -p $(BUILD)
-	iverilog -g2012 -s tisel_ctrl_cosim -o $@ rtl/tisel_ctrl_cosim.sv rtl/tisel_ctrl.sv
+LOGIC := rtl/tisel_ctrl.sv rtl/tisel_ctrl_clock_gate.sv
 
-$(BUILD)/tisel_ctrl_synth.json: rtl/tisel_ctrl.sv
+$(BUILD)/tisel_ctrl.vvp: $(LOGIC) rtl/tisel_ctrl_cosim.sv
 	@mkdir -p $(BUILD)
-	yosys -q -p "read_slang rtl/tisel_ctrl.sv; synth -top tisel_ctrl; check -assert; write_json $@" > $(BUILD)/tisel_ctrl_synth.log
+	iverilog -g2012 -s tisel_ctrl_cosim -o $@ rtl/tisel_ctrl_cosim.sv $(LOGIC)
+
+$(BUILD)/tisel_ctrl_synth.json: $(LOGIC)
+	@mkdir -p $(BUILD)
+	yosys -q -p "read_slang $(LOGIC); synth -top tisel_ctrl; check -assert; write_json $@" > $(BUILD)/tisel_ctrl_synth.log
+
+# place and route tisel_ctrl with the stock flow, on two cores
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/tisel_ctrl/base
+flow: $(FLOW_RESULTS)/6_final.odb
+
+FLOW_INPUTS := flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/tisel_ctrl_clock_gate.sv \
+	flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
+
+$(FLOW_RESULTS)/6_final.odb: rtl/tisel_ctrl.sv $(FLOW_INPUTS)
+	rm -rf $(BUILD)/flow
+	NUM_CORES=2 flow/run_flow.sh
 
 # draw the ring core with the kit's PCells
 layout: $(BUILD)/gds/tisel_rings.gds
@@ -58,7 +71,7 @@ crossed: setup logic layout
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup logic layout
+signoff: setup logic flow layout
 	signoff run $(CONFIG)
 	signoff run signoff/tisel_rings.toml
 

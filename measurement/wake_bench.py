@@ -1,8 +1,10 @@
 # adc_wake measurement
 
+import os
+
 import numpy as np
 
-from . import phase, report, windows
+from . import logic_power, phase, report, windows
 from .waveform import MeasurementError, average, crossings
 
 STEADY = 40e-9
@@ -19,7 +21,15 @@ def steady_code(edges, end, gate_length):
     return (rates["p"] - rates["n"]) * gate_length
 
 
-def measure(folder):
+def routed_logic_power(folder, start, end):
+    """Power in mW of the routed tisel_ctrl over start..end s, on this run's own inputs."""
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise MeasurementError("SIGNOFF_PROCESS is not set, so the logic's corner is unknown")
+    return logic_power.measure(folder, start, end, process)
+
+
+def measure(folder, logic=None):
     run = windows.Run(folder, "adc_wake.raw")
     plot, rows, level, rises, errors = run.plot, run.rows[:1], run.level, run.rises, run.errors[:1]
     release = crossings(plot.time, plot["v(enable)"], level, "rise")
@@ -57,6 +67,11 @@ def measure(folder):
     branches = {f"gm_{name}_ua": abs(average(plot.time, plot[GM.format(device=device, kind=kind)], start, end)) * 1e6
                 for name, (device, kind) in BRANCHES.items()}
 
+    # logic power on the routed netlist, same period
+    analog = (vdda + bias) * 1e3
+    kit_cells = kit * 1e3
+    logic_mw = (logic or routed_logic_power)(folder, start, end)
+
     return {
         "first_error_pct": abs(code - settled) / full_scale * 100,
         "settle_drift_pct": abs(settled - earlier) / full_scale * 100,
@@ -64,8 +79,10 @@ def measure(folder):
         "decoder_disagreements": windows.disagreements(rows),
         "decoder_pairs_compared": windows.compared(rows),
         "skew_ps": skew * 1e12,
-        "analog_power_mw": (vdda + bias) * 1e3,
-        "kit_cell_power_mw": kit * 1e3,
+        "analog_power_mw": analog,
+        "kit_cell_power_mw": kit_cells,
+        "logic_power_mw": logic_mw,
+        "power_mw": analog + kit_cells + logic_mw,
         "first_window_ns": (first_open - release[0]) * 1e9,
         "first_code": code,
         "settled_code": settled,

@@ -168,28 +168,15 @@ module tisel_ctrl (
             valid <= primed && cycle == LAST_CYCLE;
         end
 
-    // Gate the clocks of the registers that load once per window
-    logic open_enable;
-    logic close_enable;
-    logic code_enable;
+    // Gate the clocks of the registers that load once per window. Each enable is
+    // held low in reset, because the cycle counter parks on the last cycle then.
     logic open_clk;
     logic close_clk;
     logic code_clk;
 
-    always_latch
-        if (!rst_n) begin
-            open_enable = 1'b0;
-            close_enable = 1'b0;
-            code_enable = 1'b0;
-        end else if (!clk) begin
-            open_enable = cycle == 5'd0;
-            close_enable = cycle == CLOSE_CYCLE;
-            code_enable = cycle == LAST_CYCLE;
-        end
-
-    assign open_clk = clk & open_enable;
-    assign close_clk = clk & close_enable;
-    assign code_clk = clk & code_enable;
+    tisel_ctrl_clock_gate open_gate (.clk, .enable(rst_n && cycle == 5'd0), .gated_clk(open_clk));
+    tisel_ctrl_clock_gate close_gate (.clk, .enable(rst_n && cycle == CLOSE_CYCLE), .gated_clk(close_clk));
+    tisel_ctrl_clock_gate code_gate (.clk, .enable(rst_n && cycle == LAST_CYCLE), .gated_clk(code_clk));
 
     // Extend each TSPC bit with a ripple counter. Each stage toggles on the
     // falling edge of the one before, so the counters run without the clock.

@@ -16,7 +16,7 @@ def test_decoder_bench_in_icarus(tmp_path):
         pytest.fail("iverilog or vvp is not installed")
     program = tmp_path / "tb_decoder.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "tests/logic/tb_decoder.sv"),
-                    str(ROOT / "rtl/tisel_ctrl.sv")], check=True)
+                    str(ROOT / "rtl/tisel_ctrl.sv"), str(ROOT / "rtl/tisel_ctrl_clock_gate.sv")], check=True)
     run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=120, check=True)
     failures = re.search(r"^failures = (\d+)$", run.stdout, re.M)
     unknown = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.M)

@@ -7,9 +7,24 @@ from conftest import taps_from_phase, write_raw
 from measurement import phase, wake_bench, windows
 from measurement.waveform import MeasurementError
 
+LOGIC_MW = 0.25
+ROUTED_LOGIC_POWER = wake_bench.routed_logic_power
 STEP = 2e-12
 OPENS = [25.05e-9, 225.05e-9, 425.05e-9]
 FREQUENCY = {"p": 900e6, "n": 500e6}
+
+
+@pytest.fixture(autouse=True)
+def routed_logic(monkeypatch):
+    """Stand in for the routed netlist's power and record the interval asked for."""
+    asked = []
+
+    def logic(folder, start, end):
+        asked.append((start, end))
+        return LOGIC_MW
+
+    monkeypatch.setattr(wake_bench, "routed_logic_power", logic)
+    return asked
 
 
 def pulse_train(time, starts, width):
@@ -71,6 +86,32 @@ def test_settled_wake_has_no_first_window_error(tmp_path):
     assert figures["skew_ps"] == pytest.approx(20.0, abs=3.0)
     assert figures["first_window_ns"] == pytest.approx(20.5, abs=0.1)
     assert figures["analog_power_mw"] == pytest.approx(1.2 * (1e-3 + 2e-5) * 1e3, rel=1e-3)
+
+
+def test_power_adds_the_logic_over_the_first_period(tmp_path, routed_logic):
+    print("adc_wake: 1.224 mW analog, 0.12 mW kit cells and 0.25 mW logic over 25.05 to 225.05 ns")
+    wake_run(tmp_path)
+    figures = wake_bench.measure(tmp_path)
+    assert routed_logic == [pytest.approx((OPENS[0], OPENS[0] + 200e-9), abs=50e-12)]
+    assert figures["kit_cell_power_mw"] == pytest.approx(0.12, rel=1e-3)
+    assert figures["logic_power_mw"] == LOGIC_MW
+    assert figures["power_mw"] == pytest.approx(1.224 + 0.12 + LOGIC_MW, rel=1e-3)
+
+
+def test_a_failing_logic_power_fails_the_bench(tmp_path):
+    wake_run(tmp_path)
+
+    def broken(folder, start, end):
+        raise MeasurementError("the replay wrote no activity")
+
+    with pytest.raises(MeasurementError, match="no activity"):
+        wake_bench.measure(tmp_path, logic=broken)
+
+
+def test_logic_power_needs_the_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    with pytest.raises(MeasurementError, match="SIGNOFF_PROCESS"):
+        ROUTED_LOGIC_POWER(tmp_path, 0.0, 200e-9)
 
 
 def test_a_short_first_window_shows_as_its_share_of_full_scale(tmp_path):

@@ -1,0 +1,11 @@
+// tisel clock gate, kit cell
+
+module tisel_ctrl_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+    sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+
+endmodule
