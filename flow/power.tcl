@@ -4,11 +4,12 @@
 read_liberty $::env(TISEL_LIBERTY)
 read_verilog $::env(TISEL_NETLIST)
 link_design tisel_ctrl
-set ::clock_tree_built 1
-set ::tisel_one_corner 1
-source $::env(TISEL_SDC)
-set_propagated_clock [all_clocks]
 read_spef $::env(TISEL_SPEF)
+
+# Define a virtual clock only. OpenSTA takes a clock network's activity from
+# the clock's period and not from the VCD, so with the real clocks every TSPC
+# buffer drew the same power, as if both VCOs ran at the 2 ns limit.
+create_clock -name virtual -period 10.0
 
 # Take every net's activity from the replayed run
 read_vcd -scope $::env(TISEL_SCOPE) $::env(TISEL_VCD)

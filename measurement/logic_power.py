@@ -15,6 +15,7 @@ INPUTS = ("clk", "enable", "tspc_q", "taps")
 WIDTHS = {"clk": 1, "enable": 1, "tspc_q": 8, "taps": 20}
 LIBERTY = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C", "ff": "fast_1p32V_m40C"}
 SCOPE = "tisel_ctrl_replay/dut"
+CLOCK_PS = 10000
 CODE = re.compile(r"^replay: code (\S+) at (\d+) ps$", re.M)
 TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$", re.M)
 
@@ -91,6 +92,14 @@ def read_inputs(path):
     return changes
 
 
+def check_interval(changes, start_ps, end_ps):
+    """Fail unless the recorded inputs cover start_ps..end_ps, to within the clock's last edge."""
+    if not 0 <= start_ps < end_ps:
+        raise MeasurementError(f"interval {start_ps} to {end_ps} ps is empty")
+    if changes[-1][0] < end_ps - CLOCK_PS:
+        raise MeasurementError(f"the recorded inputs end at {changes[-1][0]} ps, more than a clock period before {end_ps} ps")
+
+
 def total_power(text):
     """Total power in W from an OpenSTA report_power listing."""
     found = TOTAL.findall(text)
@@ -143,8 +152,7 @@ def measure(folder, start, end, process):
     # Turn the recorded inputs into a stimulus list
     changes = read_inputs(folder / "ctrl_inputs.vcd")
     start_ps, end_ps = round(start * 1e12), round(end * 1e12)
-    if not 0 <= start_ps < end_ps or changes[-1][0] < start_ps:
-        raise MeasurementError(f"interval {start_ps} to {end_ps} ps lies outside the recorded inputs")
+    check_interval(changes, start_ps, end_ps)
     stimulus = work / "stimulus.txt"
     stimulus.write_text("".join(f"{time} {bits}\n" for time, bits in changes))
 
@@ -163,7 +171,7 @@ def measure(folder, start, end, process):
 
     # Report power with the extracted parasitics
     environment = dict(os.environ, TISEL_LIBERTY=str(liberty(process)), TISEL_NETLIST=str(netlist),
-                       TISEL_SPEF=str(spef), TISEL_SDC=str(ROOT / "flow/constraint.sdc"),
+                       TISEL_SPEF=str(spef),
                        TISEL_SCOPE=SCOPE, TISEL_VCD=str(activity))
     report = run(["sta", "-no_init", "-exit", ROOT / "flow/power.tcl"], work / "power.log", env=environment, timeout=600)
     return total_power(report) * 1e3

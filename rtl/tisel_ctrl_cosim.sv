@@ -32,11 +32,15 @@ module tisel_ctrl_cosim (
 
     assign out_bits = {count_en, sample, valid, clear_a_p, clear_b_p, clear_a_n, clear_b_n, code};
 
-    // Record the logic's inputs for the power of the routed netlist
+    // Record the logic's inputs for the power of the routed netlist. Flush them on
+    // every clock edge, because ngspice may stop the logic without closing the file.
     initial begin
         $dumpfile("ctrl_inputs.vcd");
         $dumpvars(0, ctrl.clk, ctrl.enable, ctrl.tspc_q, ctrl.taps);
     end
+
+    always @(posedge in_bits[29])
+        $dumpflush;
 
     // Log one line per window, and every clock edge with an unknown code or valid
     integer log_file;

@@ -109,3 +109,13 @@ def test_replayed_codes_must_match_the_rtl():
         logic_power.check_codes(output.splitlines()[0], rows)
     with pytest.raises(MeasurementError, match="no code"):
         logic_power.check_codes(output, [])
+
+
+def test_inputs_must_cover_the_interval():
+    print("logic power: inputs to 224 ns cover 25 to 225 ns, inputs to 200 ns do not")
+    changes = [(0, "0" * 30), (224_000, "1" + "0" * 29)]
+    logic_power.check_interval(changes, 25_000, 225_000)
+    with pytest.raises(MeasurementError, match="end at"):
+        logic_power.check_interval(changes[:1] + [(200_000, "0" * 30)], 25_000, 225_000)
+    with pytest.raises(MeasurementError, match="empty"):
+        logic_power.check_interval(changes, 225_000, 25_000)
