@@ -43,16 +43,19 @@ counted.
 
 ## Results
 
-The flow on commit 632249f with the counter clocks left out (2 cores) took 21.5 minutes and gave
-3945 cells (50422 um2, 41% utilisation, 20456 fill cells besides).
+`make flow` with these constraints took 21.5 minutes on 2 cores and gave 3945 cells (50422 um2 at
+41% utilisation, with 20456 fill cells besides).
 
 | Figure | Value | Run |
 |---|---|---|
 | `setup_slack_ns` | 0.200 ns (slow) | `signoff sim signoff/tisel.toml flow` |
 | `hold_slack_ns` | 0.115 ns (fast) | `signoff sim signoff/tisel.toml flow` |
 | `route_violations` | 0 | `signoff sim signoff/tisel.toml flow` |
-| `logic_power_mw` | 1.16 mW | post step of one `adc_wake` run at typical |
+| `logic_power_mw` | 1.16 mW | post step, run by hand on one `adc_wake` run at typical |
 | `power_mw` | 2.10 mW against at most 1.6 mW | as above |
+
+The `adc_wake` run itself was made before the routed block existed, so its own post step failed, and
+the post step was run again on the same run folder once `make flow` had finished.
 
 Of the logic's 1.16 mW, the 64 ripple-counter registers take 0.33 mW and the 70 buffers of the
 `clk` tree 0.35 mW. OpenSTA lists the tree under combinational cells, because only a virtual clock is
