@@ -12,7 +12,7 @@ from .waveform import MeasurementError
 
 PARAMS = Path("model/typical.params")
 TESTBENCH = Path("benches/logic/tb_tisel.sv")
-SOURCES = (TESTBENCH, Path("rtl/tisel_ctrl.sv"), Path("rtl/tisel_model.sv"))
+SOURCES = (TESTBENCH, Path("rtl/tisel_ctrl.sv"), Path("rtl/tisel_ctrl_clock_gate.sv"), Path("rtl/tisel_model.sv"))
 PROGRAM = "tb_tisel.vvp"
 
 # Differential inputs off the 50 mV grid, so that a window's advance is no whole number of steps
