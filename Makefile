@@ -32,7 +32,7 @@ $(BUILD)/tisel_ctrl_synth.json: $(LOGIC)
 	@mkdir -p $(BUILD)
 	yosys -q -p "read_slang $(LOGIC); synth -top tisel_ctrl; check -assert; write_json $@" > $(BUILD)/tisel_ctrl_synth.log
 
-# place and route tisel_ctrl with the stock flow, on two cores
+# place and route tisel_ctrl with the stock flow, on every core
 FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/tisel_ctrl/base
 flow: $(FLOW_RESULTS)/6_final.odb
 
@@ -41,7 +41,7 @@ FLOW_INPUTS := flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/tisel_ct
 
 $(FLOW_RESULTS)/6_final.odb: rtl/tisel_ctrl.sv $(FLOW_INPUTS)
 	rm -rf $(BUILD)/flow
-	NUM_CORES=2 flow/run_flow.sh
+	NUM_CORES=$(shell nproc) flow/run_flow.sh
 
 # draw the ring core with the kit's PCells
 layout: $(BUILD)/gds/tisel_rings.gds
@@ -61,6 +61,11 @@ sim: setup logic
 CORNER ?= slow
 model: setup
 	$(PYTHON) -m measurement.model_sndr model/$(CORNER).params $(BUILD)/model/$(CORNER)
+
+# draw the datasheet curves from the raw files of a sign-off run
+RUN ?= $(BUILD)/signoff/tisel
+plots: setup
+	$(PYTHON) -m measurement.datasheet_plots $(RUN)
 
 # convert a few mV around 0 V on the extracted rings, where the two VCOs could lock
 deadband: setup logic layout

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and a second set of cases was worked through it
 later. Each row gives the failing case, its severity, the fix taken into the design (or the reason
-for none), and the bench or test of this project that covers it. Where the part that would show the
-case is not built yet, the row says so, and the part stands in ``signoff/pending``.
+for none), and the bench or test of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +28,8 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
        third harmonic. 52 dB of SNDR needs raw INL well below the 3% row.
      - major
      - Design target of 0.4% raw INL. The pair carries at most 0.4 of its tail current.
-     - ``transfer`` prints ``inl_pct``. The SNDR run needs the model, which is not built yet.
+     - ``transfer`` prints ``inl_pct``. The ``model`` bench prints ``sndr_db`` and ``sndr_raw_db``
+       at slow, on a -1 dBFS sine with and without the LUT.
    * - R3
      - Counting is race-free only while the gate-to-latch skew stays under a step. Separate buffers
        on ``sample`` and ``count_en`` gave about 190 ps, and the second decoder was not visible.
@@ -38,8 +38,9 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
        buffers (sg13g2_buf_8), each with 40 fF of estimated wire. The sample line carries 20 latch
        clocks and the gate line 8 counter gates, so the loads are not yet matched. Both decoders'
        steps and clear flags are logged.
-     - ``adc_wake`` prints ``skew_ps`` and ``decoder_disagreements``. The logic bench that walks the
-       window edges is not built yet.
+     - ``adc_wake`` prints ``skew_ps`` and ``decoder_disagreements``. The ``logic`` bench walks both
+       window edges through every position with the count gate half a step before and after the
+       latch aperture.
    * - R4
      - Buffers on the counted taps drive a counter as well as a latch, so they arrive late, and a
        step error measured at the ring nodes would not be the one the converter uses.
@@ -54,8 +55,9 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
        figure from ngspice alone sees none of the logic.
      - blocker
      - The registers that load once a window are clock-gated. ``adc_wake`` prints the analog power
-       apart. The power row stays pending until the logic's power is added.
-     - ``adc_wake`` prints ``analog_power_mw``. ``power_mw`` is not built yet.
+       apart.
+     - ``adc_wake`` prints ``analog_power_mw``, ``logic_power_mw`` and ``power_mw``. The power row
+       is unmet (see the design failures).
    * - R6
      - A parked ring pulls the shared supply down, and with no seed both rings start in the same
        state, so a run without mismatch can oscillate in phase.
@@ -120,23 +122,24 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
      - Each VCO picks its own clear counter before the subtraction. A counter is trusted first
        when neither window edge lies at its tap, the position before or the position after, since
        the divider takes in the gate for about a step after its clock edge.
-     - ``adc_wake`` and ``adc_convert`` compare each VCO's decoded steps with its taps. The logic
-       bench that forces these windows is not built yet.
+     - ``adc_wake`` and ``adc_convert`` compare each VCO's decoded steps with its taps. The
+       ``logic`` bench forces windows with no clear ring A counter on P and no clear ring B counter
+       on N, and the reverse.
    * - S2
      - Mapping a pattern to the nearest valid one can read phase on a rising edge when buffered taps
        rise late.
      - major
      - A position is the tap at that position low and the next tap high. Rising boundaries are
        ignored, and the nearest valid pattern is chosen only among falling boundaries.
-     - ``adc_wake`` code truth against the taps. The model with measured rise and fall skew is not
-       built yet.
+     - ``adc_wake`` code truth against the taps. The model takes each corner's measured rise and
+       fall skew, and the ``logic`` bench runs at that skew and one step beyond it.
    * - S3
      - OpenSTA power of the synthesised logic leaves out the clock tree, repair buffers and wires, so
        the power row could pass while the chip misses 1.6 mW.
      - major
-     - The power row will take the logic's power from the routed netlist with its parasitics and
-       the conversion run's activity. It stays pending until then.
-     - Not built yet (flow and power).
+     - The power row takes the logic's power from the routed netlist with its extracted parasitics,
+       replayed on the inputs that d_cosim recorded in the same ``adc_wake`` run.
+     - ``adc_wake`` prints ``logic_power_mw`` and ``power_mw``.
    * - D1
      - At slow, -0.4 V, ring P ran with its supply at 0.66 V, but the tap buffer's level shifter,
        whose pull-downs see only the ring swing, never flipped. The shifter tripped at a ring supply
@@ -159,8 +162,7 @@ case is not built yet, the row says so, and the part stands in ``signoff/pending
      - blocker
      - Transconductor at 0.44 mA: tails 2 x 60 uA, folded branches 2 x 50 uA into a 16:33 output
        mirror, one 20 uA line besides the pin current.
-     - ``adc_wake`` prints ``analog_power_mw`` and each transconductor branch (``gm_*_ua``). The
-       power row waits for the logic's power.
+     - ``adc_wake`` prints ``analog_power_mw`` and each transconductor branch (``gm_*_ua``).
    * - D4
      - ``ring`` and ``transfer`` held the count gate low, so the counted taps carried stopped
        dividers, and the ring bench saved no ring node.

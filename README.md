@@ -26,8 +26,10 @@ are equal whatever the rise and fall delays are.
 Every figure below comes from the clean-clone run of `.ci/run` on commit 07e956a (`signoff run` on
 both configurations), unless the Run column names another. The source "extracted rings" means the
 drawn ring core with its extracted capacitance and every other block as its schematic with
-estimated wire loads; "model" does not occur yet, because the real-number model is not built. A row
-marked open stands in `signoff/pending` with its reason.
+estimated wire loads, and "model" the real-number model (`doc/model.md`) with the RTL of the logic.
+The model, logic and flow figures come from `signoff sim` runs of each bench, made while those parts
+were built, on the circuits of commit f32eb16, which are those of 07e956a. A row marked open stands
+in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Corner | Source | Run | State |
 |---|---|---|---|---|---|---|
@@ -48,13 +50,16 @@ marked open stands in `signoff/pending` with its reason.
 | code_truth_typical | at most 1.5 LSB | 0.69 LSB | typical | extracted rings | CI | met |
 | monotonic | 0 reversals | 0 | typical | extracted rings | CI | met |
 | restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.48 LSB | typical | extracted rings | CI | met |
-| power | at most 1.6 mW | analog only: 0.93 mW | typical | extracted rings | CI | open: logic power not added |
+| power | at most 1.6 mW | 1.86 mW: 0.93 analog, 0.01 kit buffers, 0.91 routed logic | typical | extracted rings and routed logic | `adc_wake` run at typical with its post step repeated on the routed block | open: unmet after two attempts |
 | pd_current | at most 2 uA at fast | 1.25 uA | fast | extracted rings | CI | met |
 | pd_floating | 0 nodes | 0 | every corner | extracted rings | CI | met |
 | logic_leakage | reported (stretch) | 0.21 uA | fast | extracted rings | CI | kit buffers on vddd only |
-| model_sndr, model_sndr_stretch, model_match | 52 dB, 55 dB, 1% of span | | slow; every corner | | | open: no model |
-| logic_bench, logic_reset | 0, 0 | | | | | open: no bench around the model |
-| flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | | | | | open: no flow script |
+| model_match | at most 1% of span | 0.144%, 0.144%, 0.216% | typical, slow, fast | model and extracted rings | `signoff sim` of `model` at each corner | met |
+| model_sndr | at least 52 dB | 55.2 dB (54.9 dB without the LUT) | slow | model | `signoff sim` of `model` at slow | met |
+| model_sndr_stretch | at least 55 dB (stretch) | 55.2 dB | slow | model | as model_sndr | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 (905 windows in 270 runs) | once | model and RTL | `signoff sim` of `logic` | met |
+| flow_setup, flow_hold | at least 0 ns | 0.200 ns (slow), 0.115 ns (fast) | slow and fast Liberty, 5% derate | routed logic | `signoff sim` of `flow` | met |
+| flow_route | 0 | 0 | once | routed logic | `signoff sim` of `flow` | met |
 
 At typical the five DC inputs of `adc_convert` gave codes -604, -301, 0, 301 and 604, in order.
 `adc_wake` converts one window after `enable` and reads the settled code from the rates of the taps
@@ -62,8 +67,19 @@ over the last 40 ns of that window, so `decoders_agree` compares the two decoder
 were clear in that window. At typical neither VCO had both clear, and the row does not judge the
 five windows of `adc_convert` or the restart window. The analog power of 0.93 mW at typical covers
 vdda and the `ibias` pin, of which the transconductor takes 0.44 mA. The kit buffers on vddd add
-0.011 mW, and the logic in d_cosim is not counted. The drawn ring core is 3057 um2.
+0.011 mW. The logic's power comes from its routed netlist, replayed on the inputs that d_cosim
+recorded in the same run, with the extracted wire load (`doc/logic_flow.md`). The datasheet is
+`doc/datasheet.md`. The drawn ring core is 3057 um2.
 The crossed corners are in `doc/crossed_corners.md`.
+
+The `logic` bench runs the RTL of `tisel_ctrl` around the model in Icarus. It walks the open and
+close positions of both VCOs through all ten positions, at the measured rise/fall skew and one step
+beyond it, and with the count gate half a step before and after the latch aperture. It forces
+windows with no clear ring A counter on one VCO and no clear ring B counter on the other, drops
+`enable` for one cycle in the middle of a window, and holds each VCO's decoded steps to its true
+phase within 1.027 steps. The model's divider takes the gate at one instant, so the rule that
+distrusts a counter whose tap lies just before a window edge is not exercised there. A slip that
+removed it went uncaught in a trial run, and only the transistor benches cover it.
 
 Two VCOs that run at nearly the same frequency near 0 V could pull each other into lock and leave a
 dead band of a few codes that the 50 mV transfer grid never shows. The `coupling` bench of
@@ -154,18 +170,21 @@ extraction and the `ring_step` row of its own `ring_alone` bench, and every benc
 | `layout/plot_layout.py` | the script that renders the drawn core into `doc/tisel_rings_layout.png` |
 | `netlists/tisel_core.sp` | the analog core: the leaves with the kit buffers on enable, clock, count gate and sample |
 | `netlists/tisel_top.sp` | the whole IP: the core, the bridges and `tisel_ctrl` in d_cosim |
-| `rtl/tisel_ctrl.sv` | the conversion logic; `rtl/tisel_ctrl_cosim.sv` wraps it for d_cosim and logs each window |
-| `benches/` | the ngspice benches |
-| `measurement/` | the Python measurements and command benches that the sign-off runs |
+| `rtl/tisel_ctrl.sv` | the conversion logic, with its clock gates in `rtl/tisel_ctrl_clock_gate.sv`; `rtl/tisel_ctrl_cosim.sv` wraps it for d_cosim, logs each window and records the logic's inputs |
+| `rtl/tisel_model.sv` | the real-number model of the analog core (`doc/model.md`) |
+| `model/` | the model's committed parameters at each corner, written by the `model` bench, and its Icarus conversion testbench |
+| `flow/` | the stock-flow script, its configuration and constraints, and the OpenSTA scripts for timing and power (`doc/logic_flow.md`) |
+| `benches/` | the ngspice benches, and the logic testbench in `benches/logic/` |
+| `measurement/` | the Python measurements and command benches that the sign-off runs, and the datasheet curves |
 | `tests/` | pytest tests of the measurements, an Icarus bench of the decoder, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`tisel.toml` for the converter, `tisel_rings.toml` for the drawn ring core), the locked limits and the pending list |
 | `corners/crossed.toml` | the crossed corners, run by hand with `make crossed` |
-| `doc/` | the design review table, the design failures, the crossed-corner results and the layout picture |
+| `doc/` | the datasheet and its curves, the model and logic-flow notes, the design review table, the design failures, the crossed-corner results and the layout picture |
 
 ## Set-up and use
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the
-IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in the interpreter that `$PYTHON_EXE`
+OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and OpenSTA, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in the interpreter that `$PYTHON_EXE`
 names, Python 3 with venv, and `signoff`, the project's sign-off tool.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which lists each open row with its
@@ -177,6 +196,7 @@ Set up once:
 make setup     # numpy, scipy, pytest and matplotlib in build/venv
 make logic     # tisel_ctrl compiled for d_cosim, and checked in Yosys
 make layout    # build/gds/tisel_rings.gds, drawn from the schematic's devices
+make flow      # tisel_ctrl placed and routed by the stock flow, in build/flow
 ```
 
 Then:
@@ -186,6 +206,8 @@ make test      # pytest, then signoff run on both configurations
 make sim       # the whole IP at typical: codes of five DC inputs, as five parallel runs
 make deadband  # the same at 0, +/-1, +/-2 and +/-5 mV, where the two VCOs could lock
 make crossed   # each block's bench once at the crossed corners
+make model     # a -1 dBFS sine through the model from model/slow.params, with its SNDR (CORNER=typical or fast for the others)
+make plots     # the datasheet curves in doc/ from the raw files of build/signoff/tisel (RUN=folder for another run)
 ```
 
 While you work on one bench, run it at one corner:
@@ -212,6 +234,9 @@ it, so a run alone is faster.
 | `adc_restart` (whole IP, enable dropped for a cycle) | 370 ns | typical | 59.9 |
 | `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | under 1 |
 | `coupling` (reads the extraction) | none | once | under 0.1 |
+| `model` (block runs, the core at 17 inputs, Icarus) | 120 ns rings, 3 core runs of 104 to 120 ns | 3 corners | 9 to 13, 31 to 47 CPU minutes each |
+| `logic` (Icarus) | 270 model runs | once | 0.6 |
+| `flow` (OpenSTA at slow and fast) | none | once | under 1 |
 
 The sign-off prints no CPU time per run, so the table gives each run's wall time, and only the total
 CPU time below is measured. `make test` took 80.0 minutes, of which the sign-off of `signoff/tisel.toml` took 76.5, and 471

@@ -159,6 +159,24 @@ they were met.
   one divider node floats and the cell draws 2.5 uA. The logic holds the count gate low in reset,
   so this state does not occur in the IP.
 
+- **Clock trees on the counter clocks.** In the first routed run the TSPC outputs were clocks in the
+  flow, and the tree builder gave each of them three to four clock buffers for its single register.
+  Those trees took 1.3 mW of the logic's 2.6 mW in `adc_wake` at typical. The counter clocks are now
+  constrained only in the sign-off timing of the `flow` bench, not in the flow.
+- **Logic power over the power row.** With those trees gone the routed logic still took 1.16 mW of
+  the run's 2.10 mW at typical, against 1.6 mW for the whole IP (first recorded attempt). The 64
+  ripple-counter registers take 0.33 mW, the first stage of each about 29 uW at a 350 MHz clock.
+  The 72 registers that capture the counters take 0.11 mW, because their D pins follow the running
+  counters. The 100 MHz clock tree took 0.35 mW in 17 sg13g2_buf_16 cells, ten of them delay buffers
+  that balance the gated and ungated registers. The logic's budget in the plan was 0.30 mW.
+  In the second attempt the tree was built of sg13g2_buf_2 and sg13g2_buf_4 (`CTS_BUF_LIST`), and
+  its 49 buffers and 9 delay buffers took 0.10 mW. The logic then took 0.91 mW and the run 1.86 mW
+  (post step of the same `adc_wake` run at typical, repeated on the new routed block), with 0.30 ns
+  of setup and 0.11 ns of hold slack left. What remains is the ripple counters (0.33 mW), the
+  capture registers (0.13 mW), about 0.16 mW spread over the decoder's gates, which change once or
+  twice a window, and 0.93 mW of analog power. Meeting 1.6 mW needs about 0.26 mW less, which the
+  clock tree alone can no longer give, so the row is unmet (open).
+
 ## Whole converter
 
 - **Slow corner did not convert.** At slow, 1.08 V, -20 C the ring ran, but the tap buffers' level

@@ -43,20 +43,21 @@ counted.
 
 ## Results
 
-`make flow` with these constraints took 21.5 minutes on 2 cores and gave 3945 cells (50422 um2 at
-41% utilisation, with 20456 fill cells besides).
+`make flow` with these constraints and the small clock-tree buffers took 12.3 minutes on 3 cores.
 
 | Figure | Value | Run |
 |---|---|---|
-| `setup_slack_ns` | 0.200 ns (slow) | `signoff sim signoff/tisel.toml flow` |
-| `hold_slack_ns` | 0.115 ns (fast) | `signoff sim signoff/tisel.toml flow` |
+| `setup_slack_ns` | 0.305 ns (slow) | `signoff sim signoff/tisel.toml flow` |
+| `hold_slack_ns` | 0.114 ns (fast) | `signoff sim signoff/tisel.toml flow` |
 | `route_violations` | 0 | `signoff sim signoff/tisel.toml flow` |
-| `logic_power_mw` | 1.16 mW | post step, run by hand on one `adc_wake` run at typical |
-| `power_mw` | 2.10 mW against at most 1.6 mW | as above |
+| `logic_power_mw` | 0.91 mW | post step of one `adc_wake` run at typical, repeated on the routed block |
+| `power_mw` | 1.86 mW against at most 1.6 mW | as above |
 
-The `adc_wake` run itself was made before the routed block existed, so its own post step failed, and
-the post step was run again on the same run folder once `make flow` had finished.
+The `adc_wake` run was made before this routed block existed, and its post step was run again on
+the same run folder once `make flow` had finished. The replay takes only the inputs that d_cosim
+recorded, so it does not depend on when the block was built.
 
-Of the logic's 1.16 mW, the 64 ripple-counter registers take 0.33 mW and the 70 buffers of the
-`clk` tree 0.35 mW. OpenSTA lists the tree under combinational cells, because only a virtual clock is
-defined for the power report.
+Of the logic's 0.91 mW, the 64 ripple-counter registers take 0.33 mW, the 72 registers that
+capture the counters 0.11 mW, the clock tree 0.10 mW and the decoder's gates about 0.16 mW. With
+the flow's default tree of sg13g2_buf_16 the logic took 1.16 mW. OpenSTA lists the tree under
+combinational cells, because only a virtual clock is defined for the power report.

@@ -67,4 +67,5 @@ to the line through the codes at -0.4 V and +0.4 V. The bench prints `sndr_db` t
 
 `make model` (slow unless `CORNER` is given) repeats the table and sine conversion from the
 committed `model/CORNER.params` in about a minute. Those files are written by the `model` bench at
-their corner and committed by hand; the sign-off never reads them.
+their corner and committed by hand. The `model` bench never reads them, because it characterises its
+own corner, but the `logic` bench takes its typical figures from `model/typical.params`.
