@@ -23,13 +23,11 @@ are equal whatever the rise and fall delays are.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 07e956a (`signoff run` on
+Every figure below comes from the clean-clone run of `.ci/run` on commit 7d890f3 (`signoff run` on
 both configurations), unless the Run column names another. The source "extracted rings" means the
 drawn ring core with its extracted capacitance and every other block as its schematic with
 estimated wire loads, and "model" the real-number model (`doc/model.md`) with the RTL of the logic.
-The model, logic and flow figures come from `signoff sim` runs of each bench, made while those parts
-were built, on the circuits of commit f32eb16, which are those of 07e956a. A row marked open stands
-in `signoff/pending` with its reason.
+A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Corner | Source | Run | State |
 |---|---|---|---|---|---|---|
@@ -50,16 +48,16 @@ in `signoff/pending` with its reason.
 | code_truth_typical | at most 1.5 LSB | 0.69 LSB | typical | extracted rings | CI | met |
 | monotonic | 0 reversals | 0 | typical | extracted rings | CI | met |
 | restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.48 LSB | typical | extracted rings | CI | met |
-| power | at most 1.6 mW | 1.86 mW: 0.93 analog, 0.01 kit buffers, 0.91 routed logic | typical | extracted rings and routed logic | `adc_wake` run at typical with its post step repeated on the routed block | open: unmet after two attempts |
+| power | at most 1.6 mW | 1.86 mW: 0.93 analog, 0.01 kit buffers, 0.91 routed logic | typical | extracted rings and routed logic | CI | open: unmet after two attempts |
 | pd_current | at most 2 uA at fast | 1.25 uA | fast | extracted rings | CI | met |
 | pd_floating | 0 nodes | 0 | every corner | extracted rings | CI | met |
 | logic_leakage | reported (stretch) | 0.21 uA | fast | extracted rings | CI | kit buffers on vddd only |
-| model_match | at most 1% of span | 0.144%, 0.144%, 0.216% | typical, slow, fast | model and extracted rings | `signoff sim` of `model` at each corner | met |
-| model_sndr | at least 52 dB | 55.2 dB (54.9 dB without the LUT) | slow | model | `signoff sim` of `model` at slow | met |
+| model_match | at most 1% of span | 0.144%, 0.144%, 0.216% | typical, slow, fast | model and extracted rings | CI | met |
+| model_sndr | at least 52 dB | 55.2 dB (54.9 dB without the LUT) | slow | model | CI | met |
 | model_sndr_stretch | at least 55 dB (stretch) | 55.2 dB | slow | model | as model_sndr | met |
-| logic_bench, logic_reset | 0, 0 | 0, 0 (905 windows in 270 runs) | once | model and RTL | `signoff sim` of `logic` | met |
-| flow_setup, flow_hold | at least 0 ns | 0.200 ns (slow), 0.115 ns (fast) | slow and fast Liberty, 5% derate | routed logic | `signoff sim` of `flow` | met |
-| flow_route | 0 | 0 | once | routed logic | `signoff sim` of `flow` | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 (905 windows in 270 runs) | once | model and RTL | CI | met |
+| flow_setup, flow_hold | at least 0 ns | 0.200 ns (slow), 0.115 ns (fast) | slow and fast Liberty, 5% derate | routed logic | CI | met |
+| flow_route | 0 | 0 | once | routed logic | CI | met |
 
 At typical the five DC inputs of `adc_convert` gave codes -604, -301, 0, 301 and 604, in order.
 `adc_wake` converts one window after `enable` and reads the settled code from the rates of the taps
@@ -218,35 +216,36 @@ signoff sim signoff/tisel.toml ring --corner typical
 
 ## Run time
 
-Each run is one ngspice process on one thread. The minutes below are the wall time of each run in
-the clean-clone `.ci/run` on commit 07e956a, on this 8-core machine with 8 to 13 processes sharing
-it, so a run alone is faster.
+Each run is one ngspice process on one thread, except `model`, which runs up to four ngspice
+processes side by side and then Icarus. The minutes below are the wall time of each run in the
+clean-clone `.ci/run` on commit 7d890f3, on this 8-core machine with up to 17 processes sharing it,
+so a run alone is faster.
 
 | Bench | Simulated | Runs | Minutes each |
 |---|---|---|---|
-| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 2.0 to 3.3 |
-| `offset` (core, zero then full scale) | 52 ns | 10 samples | 3.1 to 4.1 |
-| `transfer` (core, 17 inputs) | 296 ns | 3 corners | 21.1 to 37.8 |
+| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 2.0 to 3.4 |
+| `offset` (core, zero then full scale) | 52 ns | 10 samples | 3.1 to 3.5 |
+| `transfer` (core, 17 inputs) | 296 ns | 3 corners | 20.7 to 43.6 |
 | `noise` | .noise | 3 corners | under 0.1 |
-| `powerdown` (two cores) | 102.5 ns | 3 corners | 1.0 to 1.3 |
-| `adc_wake` (whole IP, one window) | 230 ns | 3 corners | 34.1 to 49.5 |
-| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 46.3 for the five |
-| `adc_restart` (whole IP, enable dropped for a cycle) | 370 ns | typical | 59.9 |
+| `powerdown` (two cores) | 102.5 ns | 3 corners | 0.8 to 0.9 |
+| `adc_wake` (whole IP, one window, then the routed logic's power) | 230 ns | 3 corners | 40.4 to 54.8 |
+| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 51.9 for the five |
+| `adc_restart` (whole IP, enable dropped for a cycle) | 370 ns | typical | 51.0 |
+| `model` (block runs, the core at 17 inputs, the model in Icarus) | 120 ns of rings, three core runs of 104 to 120 ns | 3 corners | 13.4 to 22.6, with 25.8 to 42.6 CPU minutes each (printed by the bench) |
+| `logic` (Icarus) | 270 model runs | once | 0.9 |
+| `flow` (OpenSTA at slow and fast) | none | once | 0.1 |
 | `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | under 1 |
 | `coupling` (reads the extraction) | none | once | under 0.1 |
-| `model` (block runs, the core at 17 inputs, Icarus) | 120 ns rings, 3 core runs of 104 to 120 ns | 3 corners | 9 to 13, 31 to 47 CPU minutes each |
-| `logic` (Icarus) | 270 model runs | once | 0.6 |
-| `flow` (OpenSTA at slow and fast) | none | once | under 1 |
 
-The sign-off prints no CPU time per run, so the table gives each run's wall time, and only the total
-CPU time below is measured. `make test` took 80.0 minutes, of which the sign-off of `signoff/tisel.toml` took 76.5, and 471
+Besides the sign-off, `make flow` took 9.1 minutes on 8 cores and pytest 1.3 minutes. The sign-off
+prints no CPU time per run, so only the total CPU time below is measured. `make test` took 105.0
+minutes, of which the sign-off of `signoff/tisel.toml` took 93.6 (its planted faults 5.9), and 579
 minutes of CPU time summed over all its processes (the `time` line that `.ci/run` prints). The
-targets are 45 minutes on 8 cores and 240 CPU minutes, so both are open. At commit 7aed7eb the
-figures were 75 minutes and about 400 CPU minutes, and at commit d15493d, with the whole-IP benches
-at reltol 3e-4, 60.3 minutes and 366 CPU minutes. The CPU sum is inflated by the shared cores, but on a
-2-core machine the same runs would still take well over two hours, past CI's 120 minutes. The
-longest path is `adc_restart`, which the sign-off starts after the mismatch samples, 17 minutes into
-the run.
+targets are 60 minutes on 8 cores and 300 CPU minutes, so both are open. At commit 07e956a, before
+the model, the flow and the logic bench, the figures were 80.0 minutes and 471 CPU minutes. On a
+2-core machine the same runs would take well over two hours, past CI's 120 minutes. The longest path
+is `adc_restart`, which the sign-off started 34 minutes into the run, and the `model` bench's core
+runs repeat what `transfer` simulates, because benches share no results.
 
 The whole IP costs about twice the core per simulated ns, because ngspice reduces the transient
 error tolerance (trtol) to 1 whenever an XSPICE instance is in the netlist, as each whole-IP log

@@ -93,42 +93,40 @@ with `valid` at the start of the next one. The first code therefore comes 220 to
 Every figure below names its corner, its source and the run that made it. The source is "model"
 for the real-number model, "schematic" for transistor-level blocks with estimated wire loads, and
 "extracted" for runs in which the drawn ring core is simulated from its extraction and every other
-analog block as its schematic. "CI 07e956a" is the clean-clone `.ci/run` of commit 07e956a; the
-circuits have not changed since then. A run named after a bench is a `signoff sim` run of that
-bench alone, made on those circuits while the model, the logic bench and the flow were built. A
+analog block as its schematic. "CI 7d890f3" is the clean-clone `.ci/run` of commit 7d890f3. A
 figure marked unmet misses the specification's limit and is listed in `signoff/pending`.
 
 | Parameter | Limit | Figure | Unit | Corner | Source | Run |
 |---|---|---|---|---|---|---|
-| Phase step error, worst | at most 15 | 1.01, 1.34, 0.87 | % of period/10 | typical, slow, fast | extracted | CI 07e956a |
-| Phase step error, 10 mismatch samples | at most 15 | 27.7 worst, 2 of 10 within (unmet) | % of period/10 | typical | extracted | CI 07e956a |
-| Ring start-up, enable to anti-phase lock | at most 20 | 9.2, 10.0, 6.3 | ns | typical, slow, fast | extracted | CI 07e956a |
-| Differential tuning span | at least 300 at slow | 335, 320, 326 | MHz | typical, slow, fast | extracted | CI 07e956a |
-| Raw INL, end-point line, 17 inputs | at most 3 | 0.059, 0.098, 0.102 | % of full scale | typical, slow, fast | extracted | CI 07e956a |
-| Offset before correction, mean +/- 3 sigma of 10 samples | reported | -9.2 to +9.7 | % of full scale | typical | extracted | CI 07e956a |
-| Input-referred noise (estimate from .noise) | reported | 286, 273, 352 | uV | typical, slow, fast | schematic | CI 07e956a |
-| First-window code error after `enable` | at most 1 | 0.040, 0.043, 0.060 | % of full scale | typical, slow, fast | extracted | CI 07e956a |
-| Decoded count against tap phase | at most 1.5 | 0.67, 0.73, 0.46 | LSB | typical, slow, fast | extracted | CI 07e956a |
-| Decoded count against tap phase, five inputs | at most 1.5 | 0.69 | LSB | typical | extracted | CI 07e956a |
-| Code reversals, five rising inputs | 0 | 0 | | typical | extracted | CI 07e956a |
-| Ring A and ring B decoder disagreements | 0 | 0 | | typical, slow, fast | extracted | CI 07e956a |
-| Restart after a one-cycle `enable` drop, unknown cycles | 0 | 0 | | typical | extracted | CI 07e956a |
-| Restart, decoded count against tap phase | at most 1.5 | 0.48 | LSB | typical | extracted | CI 07e956a |
-| Analog power, `vdda` and `ibias` | | 0.93 | mW | typical | extracted | CI 07e956a |
-| Power while converting, both supplies and logic | at most 1.6 | 1.86 (unmet) | mW | typical | extracted and routed logic | `adc_wake` run at typical, post step repeated on the routed block |
-| Logic power, routed netlist with parasitics | | 0.91 | mW | typical | routed logic | `adc_wake` run at typical, post step repeated on the routed block |
-| Power-down current, analog | at most 2 | 1.25 | uA | fast | extracted | CI 07e956a |
-| Power-down logic supply current | reported | 0.21 | uA | fast | extracted | CI 07e956a |
-| Floating nodes in power-down | 0 | 0 | | typical, slow, fast | extracted | CI 07e956a |
-| Largest capacitance between the two VCOs | at most 0.01 | 0 | fF | extraction | extracted | CI 07e956a |
-| Model against transistors, differential frequency | at most 1 | 0.144, 0.144, 0.216 | % of span | typical, slow, fast | model and extracted | `model` bench |
-| SNDR, -1 dBFS sine near 1 MHz, with 64-entry LUT | at least 52 | 55.2 | dB | slow | model | `model` bench |
-| SNDR, the same without the LUT | | 54.9 | dB | slow | model | `model` bench |
-| Logic bench failures | 0 | 0 (905 windows) | | | RTL and model | `logic` bench |
-| Unknown logic outputs after reset | 0 | 0 | | | RTL and model | `logic` bench |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 0.200 (slow) | ns | slow, fast | routed logic | `flow` bench |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.115 (fast) | ns | slow, fast | routed logic | `flow` bench |
-| Router violations | 0 | 0 | | | routed logic | `flow` bench |
+| Phase step error, worst | at most 15 | 1.01, 1.34, 0.87 | % of period/10 | typical, slow, fast | extracted | CI 7d890f3 |
+| Phase step error, 10 mismatch samples | at most 15 | 27.7 worst, 2 of 10 within (unmet) | % of period/10 | typical | extracted | CI 7d890f3 |
+| Ring start-up, enable to anti-phase lock | at most 20 | 9.2, 10.0, 6.3 | ns | typical, slow, fast | extracted | CI 7d890f3 |
+| Differential tuning span | at least 300 at slow | 335, 320, 326 | MHz | typical, slow, fast | extracted | CI 7d890f3 |
+| Raw INL, end-point line, 17 inputs | at most 3 | 0.059, 0.098, 0.102 | % of full scale | typical, slow, fast | extracted | CI 7d890f3 |
+| Offset before correction, mean +/- 3 sigma of 10 samples | reported | -9.2 to +9.7 | % of full scale | typical | extracted | CI 7d890f3 |
+| Input-referred noise (estimate from .noise) | reported | 286, 273, 352 | uV | typical, slow, fast | schematic | CI 7d890f3 |
+| First-window code error after `enable` | at most 1 | 0.040, 0.043, 0.060 | % of full scale | typical, slow, fast | extracted | CI 7d890f3 |
+| Decoded count against tap phase | at most 1.5 | 0.67, 0.73, 0.46 | LSB | typical, slow, fast | extracted | CI 7d890f3 |
+| Decoded count against tap phase, five inputs | at most 1.5 | 0.69 | LSB | typical | extracted | CI 7d890f3 |
+| Code reversals, five rising inputs | 0 | 0 | | typical | extracted | CI 7d890f3 |
+| Ring A and ring B decoder disagreements | 0 | 0 | | typical, slow, fast | extracted | CI 7d890f3 |
+| Restart after a one-cycle `enable` drop, unknown cycles | 0 | 0 | | typical | extracted | CI 7d890f3 |
+| Restart, decoded count against tap phase | at most 1.5 | 0.48 | LSB | typical | extracted | CI 7d890f3 |
+| Analog power, `vdda` and `ibias` | | 0.93 | mW | typical | extracted | CI 7d890f3 |
+| Power while converting, both supplies and logic | at most 1.6 | 1.86 (unmet) | mW | typical | extracted and routed logic | CI 7d890f3 |
+| Logic power, routed netlist with parasitics | | 0.91 | mW | typical | routed logic | CI 7d890f3 |
+| Power-down current, analog | at most 2 | 1.25 | uA | fast | extracted | CI 7d890f3 |
+| Power-down logic supply current | reported | 0.21 | uA | fast | extracted | CI 7d890f3 |
+| Floating nodes in power-down | 0 | 0 | | typical, slow, fast | extracted | CI 7d890f3 |
+| Largest capacitance between the two VCOs | at most 0.01 | 0 | fF | extraction | extracted | CI 7d890f3 |
+| Model against transistors, differential frequency | at most 1 | 0.144, 0.144, 0.216 | % of span | typical, slow, fast | model and extracted | CI 7d890f3 |
+| SNDR, -1 dBFS sine near 1 MHz, with 64-entry LUT | at least 52 | 55.2 | dB | slow | model | CI 7d890f3 |
+| SNDR, the same without the LUT | | 54.9 | dB | slow | model | CI 7d890f3 |
+| Logic bench failures | 0 | 0 (905 windows) | | | RTL and model | CI 7d890f3 |
+| Unknown logic outputs after reset | 0 | 0 | | | RTL and model | CI 7d890f3 |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 0.200 (slow) | ns | slow, fast | routed logic | CI 7d890f3 |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.115 (fast) | ns | slow, fast | routed logic | CI 7d890f3 |
+| Router violations | 0 | 0 | | | routed logic | CI 7d890f3 |
 | Ring core area | | 3057 | um2 | | drawn | `make layout` |
 
 The figure of merit P / (2^ENOB fs) is 786 fJ per conversion step, with P the power while
@@ -140,8 +138,9 @@ specification sets the power at typical and the SNDR at slow.
 
 The specification's ranges also allow slow devices with the high supply, fast devices with the low
 supply, and each device corner with the other corner's resistors and capacitors. Each block's bench
-was run once at each crossing with `make crossed`, outside the sign-off, with the results in
-`doc/crossed_corners.md`. Every row that those benches judge held at every crossing. The tuning span
+was run once at each crossing with `make crossed`, outside the sign-off, on the circuits of this
+release. `doc/crossed_corners.md` names the run of each table, and the whole-converter runs there
+were made at reltol 3e-4. Every row that those benches judge held at every crossing. The tuning span
 fell to 266 MHz with fast devices, 105 C and wcs resistors, below the 300 MHz that the specification
 holds at slow, because the rsil degeneration is about 30% above its typical value there. Expect a
 full scale about a fifth smaller than at typical at that crossing.
@@ -156,8 +155,8 @@ full scale about a fifth smaller than at typical at that crossing.
 ## Typical performance curves
 
 The curves are drawn by `python3 -m measurement.datasheet_plots RUN` (`make plots`) from the raw
-files of a sign-off run. The pictures below were drawn from the transfer, ring and adc_wake runs of CI
-07e956a and from the `model` bench run at slow, and each PNG names its source in a comment.
+files of a sign-off run. The pictures below were drawn from CI 7d890f3, and each PNG names its source in a
+comment.
 
 ![Differential frequency and raw INL at each corner](tisel_transfer.png)
 
