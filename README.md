@@ -56,7 +56,7 @@ A row marked open stands in `signoff/pending` with its reason.
 | model_sndr | at least 52 dB | 55.2 dB (54.9 dB without the LUT) | slow | model | CI | met |
 | model_sndr_stretch | at least 55 dB (stretch) | 55.2 dB | slow | model | as model_sndr | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (905 windows in 270 runs) | once | model and RTL | CI | met |
-| flow_setup, flow_hold | at least 0 ns | 0.200 ns (slow), 0.115 ns (fast) | slow and fast Liberty, 5% derate | routed logic | CI | met |
+| flow_setup, flow_hold | at least 0 ns | 0.305 ns (slow), 0.114 ns (fast) | slow and fast Liberty, 5% derate | routed logic | CI | met |
 | flow_route | 0 | 0 | once | routed logic | CI | met |
 
 At typical the five DC inputs of `adc_convert` gave codes -604, -301, 0, 301 and 604, in order.

@@ -124,8 +124,8 @@ figure marked unmet misses the specification's limit and is listed in `signoff/p
 | SNDR, the same without the LUT | | 54.9 | dB | slow | model | CI 7d890f3 |
 | Logic bench failures | 0 | 0 (905 windows) | | | RTL and model | CI 7d890f3 |
 | Unknown logic outputs after reset | 0 | 0 | | | RTL and model | CI 7d890f3 |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 0.200 (slow) | ns | slow, fast | routed logic | CI 7d890f3 |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.115 (fast) | ns | slow, fast | routed logic | CI 7d890f3 |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 0.305 (slow) | ns | slow, fast | routed logic | CI 7d890f3 |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.114 (fast) | ns | slow, fast | routed logic | CI 7d890f3 |
 | Router violations | 0 | 0 | | | routed logic | CI 7d890f3 |
 | Ring core area | | 3057 | um2 | | drawn | `make layout` |
 
