@@ -48,7 +48,7 @@ A row marked open stands in `signoff/pending` with its reason.
 | code_truth_typical | at most 1.5 LSB | 0.69 LSB | typical | extracted rings | CI | met |
 | monotonic | 0 reversals | 0 | typical | extracted rings | CI | met |
 | restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.48 LSB | typical | extracted rings | CI | met |
-| power | at most 1.6 mW | 1.86 mW: 0.93 analog, 0.01 kit buffers, 0.91 routed logic | typical | extracted rings and routed logic | CI | open: unmet after two attempts |
+| power | at most 1.6 mW | 1.86 mW: 0.93 analog, 0.01 kit buffers, 0.91 routed logic | typical | extracted rings and routed logic | CI | open: unmet after three attempts |
 | pd_current | at most 2 uA at fast | 1.25 uA | fast | extracted rings | CI | met |
 | pd_floating | 0 nodes | 0 | every corner | extracted rings | CI | met |
 | logic_leakage | reported (stretch) | 0.21 uA | fast | extracted rings | CI | kit buffers on vddd only |

@@ -175,7 +175,14 @@ they were met.
   of setup and 0.11 ns of hold slack left. What remains is the ripple counters (0.33 mW), the
   capture registers (0.13 mW), about 0.16 mW spread over the decoder's gates, which change once or
   twice a window, and 0.93 mW of analog power. Meeting 1.6 mW needs about 0.26 mW less, which the
-  clock tree alone can no longer give, so the row is unmet (open).
+  clock tree alone can no longer give.
+  A third attempt, in a copy, left the ports unbuffered (`DONT_BUFFER_PORTS`), because the port
+  buffers on `tspc_q` toggle at the TSPC rate. Replayed on the inputs of the CI run of 7d890f3 at
+  typical, the logic took 0.86 mW and the run 1.80 mW, with 0.15 ns of setup and 0.016 ns of hold
+  slack in the `flow` bench. It is not taken into the design yet, because it leaves 16 ps of hold
+  margin and has not been through CI. The row stays unmet after three attempts. Meeting it needs
+  about 0.2 mW less in the ripple counters, the capture registers or the decoder, or less analog
+  power.
 
 ## Whole converter
 
