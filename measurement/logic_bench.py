@@ -7,12 +7,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import report
+from . import model_fit, model_run, report
 from .waveform import MeasurementError
 
 PARAMS = Path("model/typical.params")
 TESTBENCH = Path("benches/logic/tb_tisel.sv")
-SOURCES = (TESTBENCH, Path("rtl/tisel_ctrl.sv"), Path("rtl/tisel_ctrl_clock_gate.sv"), Path("rtl/tisel_model.sv"))
+SOURCES = (TESTBENCH, Path(model_run.MODEL), *map(Path, model_run.LOGIC))
 PROGRAM = "tb_tisel.vvp"
 
 # Differential inputs off the 50 mV grid, so that a window's advance is no whole number of steps
@@ -53,32 +53,6 @@ def say(folder, text):
     print(text, file=sys.stderr)
     with open(Path(folder) / "logic.log", "a") as log:
         log.write(text + "\n")
-
-
-def read_parameters(path):
-    """The 'key value' lines of a model parameter file, in order, with '#' comments dropped."""
-    if not Path(path).is_file():
-        raise MeasurementError(f"{path} is missing")
-    parameters = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise MeasurementError(f"{path} line {number} is not 'key value': {line!r}")
-        try:
-            float(words[1])
-        except ValueError:
-            raise MeasurementError(f"{path} line {number} has no number for {words[0]}") from None
-        if words[0] in parameters:
-            raise MeasurementError(f"{path} gives {words[0]} twice")
-        parameters[words[0]] = words[1]
-    return parameters
-
-
-def write_parameters(path, parameters, comment):
-    lines = [f"# {comment}"] + [f"{key} {value}" for key, value in parameters.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def number(parameters, key):
@@ -229,7 +203,7 @@ def compile_bench(folder):
 def simulate(folder, program, name, parameters, plusargs):
     """One vvp run with its own parameter file; the parsed output."""
     model = folder / f"{name}.params"
-    write_parameters(model, parameters, f"logic bench run {name}, from {PARAMS}")
+    model_fit.write_parameters(model, parameters, [f"logic bench run {name}, from {PARAMS}"])
     command = ["vvp", "-n", str(program), f"+model={model.name}", f"+label={name}"]
     command += [f"+{key}={value}" for key, value in plusargs.items()]
     try:
@@ -262,10 +236,10 @@ class Bench:
     def run(self, name, setting, level, phase_p, phase_n, volts=None, **extra):
         vinp, vinn = volts or inputs(self.typical, level)
         parameters = dict(self.typical)
-        parameters["phase0_p"] = f"{phase_p:.6g}"
-        parameters["phase0_n"] = f"{phase_n:.6g}"
+        parameters["phase0_p"] = float(f"{phase_p:.6g}")
+        parameters["phase0_n"] = float(f"{phase_n:.6g}")
         moved = changes(self.typical, setting, vinp, vinn)
-        parameters.update({key: f"{value:.6g}" for key, value in moved.items()})
+        parameters.update({key: float(f"{value:.6g}") for key, value in moved.items()})
         plusargs = {"vinp": f"{vinp:.6f}", "vinn": f"{vinn:.6f}", "bound_p": f"{self.bounds['p']:.6f}",
                     "bound_n": f"{self.bounds['n']:.6f}", "windows": WINDOWS, **extra}
         result = simulate(self.folder, self.program, name, parameters, plusargs)
@@ -344,9 +318,7 @@ def worst_error(runs):
 def measure(folder):
     started = time.monotonic()
     (folder / "logic.log").unlink(missing_ok=True)
-    typical = read_parameters(PARAMS)
-    for key in ("vcm", "skew_p", "skew_n", "phase0_p", "phase0_n", "sample_delay", "gate_delay"):
-        number(typical, key)
+    typical = model_fit.read_parameters(PARAMS)
     program = compile_bench(folder)
     bench = Bench(folder, program, typical)
     say(folder, f"logic: decoded steps may differ from the true advance by {bench.bounds['p']:.4f} steps (P) "

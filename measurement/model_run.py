@@ -9,7 +9,9 @@ import numpy as np
 
 from .waveform import MeasurementError
 
-SOURCES = ("model/tb_convert.sv", "rtl/tisel_model.sv", "rtl/tisel_ctrl.sv", "rtl/tisel_ctrl_clock_gate.sv")
+LOGIC = ("rtl/tisel_ctrl.sv", "rtl/tisel_ctrl_clock_gate.sv")
+MODEL = "rtl/tisel_model.sv"
+SOURCES = ("model/tb_convert.sv", MODEL, *LOGIC)
 WINDOW = 200e-9
 SAMPLE_RATE = 1.0 / WINDOW
 SETTLE = 25e-9

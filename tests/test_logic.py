@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from measurement import model_run
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -16,7 +18,7 @@ def test_decoder_bench_in_icarus(tmp_path):
         pytest.fail("iverilog or vvp is not installed")
     program = tmp_path / "tb_decoder.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "tests/logic/tb_decoder.sv"),
-                    str(ROOT / "rtl/tisel_ctrl.sv"), str(ROOT / "rtl/tisel_ctrl_clock_gate.sv")], check=True)
+                    *[str(ROOT / source) for source in model_run.LOGIC]], check=True)
     run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=120, check=True)
     failures = re.search(r"^failures = (\d+)$", run.stdout, re.M)
     unknown = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.M)

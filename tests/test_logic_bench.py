@@ -2,7 +2,7 @@
 
 import pytest
 
-from measurement import logic_bench
+from measurement import logic_bench, model_fit
 from measurement.waveform import MeasurementError
 
 FIELDS = dict(p_open_p=3, p_close_p=8, steps_p=905, truth_p=904.62, clear_a_p=1, clear_b_p=1,
@@ -123,21 +123,24 @@ def test_pair_inputs_close_at_each_offset():
 
 
 def test_parameters_are_read_and_garbled_ones_fail(tmp_path):
-    print("logic bench: parameter files are read, and garbled or missing ones fail")
+    print("logic bench: parameter files are read through the model's reader, and garbled or missing ones fail")
     path = tmp_path / "typical.params"
-    path.write_text("# typical\nvcm 0.25  # common mode\n\nf0_p 5e8\n")
-    assert logic_bench.read_parameters(path) == {"vcm": "0.25", "f0_p": "5e8"}
-    path.write_text("vcm 0.25 V\n")
+    rest = "".join(f"{key} 1e-11\n" for key in model_fit.KEYS if key not in ("vcm", "f0_p"))
+    path.write_text("# typical\nvcm 0.25  # common mode\n\nf0_p 5e8\n" + rest)
+    read = model_fit.read_parameters(path)
+    assert (read["vcm"], read["f0_p"]) == (0.25, 5e8)
+    assert logic_bench.number(read, "f0_p") == 5e8
+    path.write_text("vcm 0.25 V\nf0_p 5e8\n" + rest)
     with pytest.raises(MeasurementError):
-        logic_bench.read_parameters(path)
-    path.write_text("vcm high\n")
+        model_fit.read_parameters(path)
+    path.write_text("vcm high\nf0_p 5e8\n" + rest)
     with pytest.raises(MeasurementError):
-        logic_bench.read_parameters(path)
-    path.write_text("vcm 0.25\nvcm 0.3\n")
+        model_fit.read_parameters(path)
+    path.write_text("vcm 0.25\nvcm 0.3\nf0_p 5e8\n" + rest)
     with pytest.raises(MeasurementError):
-        logic_bench.read_parameters(path)
+        model_fit.read_parameters(path)
     with pytest.raises(MeasurementError):
-        logic_bench.read_parameters(tmp_path / "none.params")
+        model_fit.read_parameters(tmp_path / "none.params")
     with pytest.raises(MeasurementError):
         logic_bench.number({"vcm": "0.25"}, "skew_p")
 
