@@ -15,6 +15,22 @@ def taps(plot, vco):
     return {name: plot[f"v(xcore.d{vco}_{name})"] for name in phase.COMB}
 
 
+def partner(name):
+    """The node of the other ring in the same stage: a3 for b3, b3 for a3."""
+    return {"a": "b", "b": "a"}[name[0]] + name[1:]
+
+
+def crossings(plot, vco):
+    """Each comb position's node minus its partner, which falls through zero where the node's fall is read."""
+    node = lambda name: plot[f"v(xcore.{name[0]}{vco}{name[1:]})"]
+    return {name: node(name) - node(partner(name)) for name in phase.COMB}
+
+
+def crossing_edges(plot, vco):
+    """Comb edges read where each node falls through its partner, in time order with their positions."""
+    return phase.comb_edges(plot.time, crossings(plot, vco), 0.0)
+
+
 def input_steps(plot):
     """DC input plateaus of the bench source, as (start, end, volts)."""
     differential = plot["v(srcp)"] - plot["v(srcn)"]
@@ -35,14 +51,24 @@ def measure(folder):
     worst_step = 0.0
     worst_lock = 0.0
     worst_delay = 0.0
+    worst_crossing = 0.0
     for vco in VCOS:
         times, positions = phase.comb_edges(plot.time, taps(plot, vco), level)
 
         # steps once settled
         chosen = phase.settled(times, positions, max(start, release) + SETTLE, end)
         errors = phase.step_errors(*chosen)
-        worst_step = max(worst_step, float(np.max(np.abs(errors))) * 100)
+        step = float(np.max(np.abs(errors))) * 100
+        worst_step = max(worst_step, step)
+        figures[f"step_error_{vco}_pct"] = step
         figures[f"freq_{vco}_{label}_mhz"] = phase.frequency(*chosen) / 1e6
+
+        # steps at the ring crossings, ahead of the buffers
+        ring_times, ring_positions = crossing_edges(plot, vco)
+        ring_chosen = phase.settled(ring_times, ring_positions, max(start, release) + SETTLE, end)
+        crossing = float(np.max(np.abs(phase.step_errors(*ring_chosen)))) * 100
+        worst_crossing = max(worst_crossing, crossing)
+        figures[f"crossing_step_error_{vco}_pct"] = crossing
 
         # start-up
         locked = phase.lock_time(times, positions, release, end, phase.period(*chosen))
@@ -53,7 +79,7 @@ def measure(folder):
         # ring supply at the end of the run
         figures[f"ring_supply_{vco}_v"] = float(plot[f"v(xcore.vr{vco})"][-1])
 
-    return {"step_error_pct": worst_step, "lock_ns": worst_lock, "ab_first_delay_error_steps": worst_delay, **figures}
+    return {"step_error_pct": worst_step, "crossing_step_error_pct": worst_crossing, "lock_ns": worst_lock, "ab_first_delay_error_steps": worst_delay, **figures}
 
 
 if __name__ == "__main__":
