@@ -1,5 +1,6 @@
 * tisel ring_alone bench
 
+.include cells/tisel_bias.sp
 .include cells/tisel_buf.sp
 .include cells/tisel_latch.sp
 .include cells/tisel_dummy.sp
@@ -26,26 +27,27 @@ renb enbsrc enb 50
 xrings vdda 0 tail_p tail_n en enb ap0 ap1 ap2 ap3 ap4 bp0 bp1 bp2 bp3 bp4 an0 an1 an2 an3 an4 bn0 bn1 bn2 bn3 bn4 vrp vrn tisel_rings
 
 * tap buffers, each loaded by a phase latch and a counter clock input
-xbuf_p_a0 vdda 0 vrp en enb ap0 dp_a0 tisel_buf
-xbuf_p_a1 vdda 0 vrp en enb ap1 dp_a1 tisel_buf
-xbuf_p_a2 vdda 0 vrp en enb ap2 dp_a2 tisel_buf
-xbuf_p_a3 vdda 0 vrp en enb ap3 dp_a3 tisel_buf
-xbuf_p_a4 vdda 0 vrp en enb ap4 dp_a4 tisel_buf
-xbuf_p_b0 vdda 0 vrp en enb bp0 dp_b0 tisel_buf
-xbuf_p_b1 vdda 0 vrp en enb bp1 dp_b1 tisel_buf
-xbuf_p_b2 vdda 0 vrp en enb bp2 dp_b2 tisel_buf
-xbuf_p_b3 vdda 0 vrp en enb bp3 dp_b3 tisel_buf
-xbuf_p_b4 vdda 0 vrp en enb bp4 dp_b4 tisel_buf
-xbuf_n_a0 vdda 0 vrn en enb an0 dn_a0 tisel_buf
-xbuf_n_a1 vdda 0 vrn en enb an1 dn_a1 tisel_buf
-xbuf_n_a2 vdda 0 vrn en enb an2 dn_a2 tisel_buf
-xbuf_n_a3 vdda 0 vrn en enb an3 dn_a3 tisel_buf
-xbuf_n_a4 vdda 0 vrn en enb an4 dn_a4 tisel_buf
-xbuf_n_b0 vdda 0 vrn en enb bn0 dn_b0 tisel_buf
-xbuf_n_b1 vdda 0 vrn en enb bn1 dn_b1 tisel_buf
-xbuf_n_b2 vdda 0 vrn en enb bn2 dn_b2 tisel_buf
-xbuf_n_b3 vdda 0 vrn en enb bn3 dn_b3 tisel_buf
-xbuf_n_b4 vdda 0 vrn en enb bn4 dn_b4 tisel_buf
+xbias vdda 0 en enb bias_buf tisel_bias
+xbuf_p_a0 vdda 0 bias_buf en enb ap0 bp0 dp_a0 tisel_buf
+xbuf_p_a1 vdda 0 bias_buf en enb ap1 bp1 dp_a1 tisel_buf
+xbuf_p_a2 vdda 0 bias_buf en enb ap2 bp2 dp_a2 tisel_buf
+xbuf_p_a3 vdda 0 bias_buf en enb ap3 bp3 dp_a3 tisel_buf
+xbuf_p_a4 vdda 0 bias_buf en enb ap4 bp4 dp_a4 tisel_buf
+xbuf_p_b0 vdda 0 bias_buf en enb bp0 ap0 dp_b0 tisel_buf
+xbuf_p_b1 vdda 0 bias_buf en enb bp1 ap1 dp_b1 tisel_buf
+xbuf_p_b2 vdda 0 bias_buf en enb bp2 ap2 dp_b2 tisel_buf
+xbuf_p_b3 vdda 0 bias_buf en enb bp3 ap3 dp_b3 tisel_buf
+xbuf_p_b4 vdda 0 bias_buf en enb bp4 ap4 dp_b4 tisel_buf
+xbuf_n_a0 vdda 0 bias_buf en enb an0 bn0 dn_a0 tisel_buf
+xbuf_n_a1 vdda 0 bias_buf en enb an1 bn1 dn_a1 tisel_buf
+xbuf_n_a2 vdda 0 bias_buf en enb an2 bn2 dn_a2 tisel_buf
+xbuf_n_a3 vdda 0 bias_buf en enb an3 bn3 dn_a3 tisel_buf
+xbuf_n_a4 vdda 0 bias_buf en enb an4 bn4 dn_a4 tisel_buf
+xbuf_n_b0 vdda 0 bias_buf en enb bn0 an0 dn_b0 tisel_buf
+xbuf_n_b1 vdda 0 bias_buf en enb bn1 an1 dn_b1 tisel_buf
+xbuf_n_b2 vdda 0 bias_buf en enb bn2 an2 dn_b2 tisel_buf
+xbuf_n_b3 vdda 0 bias_buf en enb bn3 an3 dn_b3 tisel_buf
+xbuf_n_b4 vdda 0 bias_buf en enb bn4 an4 dn_b4 tisel_buf
 
 * phase latches with the sample clock low, and counter clock loads
 xlatch_p_a0 vdda 0 en enb dp_a0 0 qp_a0 tisel_latch

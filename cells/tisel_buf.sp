@@ -1,45 +1,47 @@
 * tisel tap buffer
 
-.subckt tisel_buf vdda vss vr en enb in out
+.subckt tisel_buf vdda vss bias en enb inp inn out
 
-* invert on the ring supply
-xn1 x in vss vss sg13_lv_nmos w=0.15u l=0.15u $ l 0.15 so x still falls at vr 0.5 V, slow corner
-xp1 x in vr vr sg13_lv_pmos w=0.8u l=0.13u $ most of the ring node budget, sets the timed edge and its spread
+* cut the tail in power-down
+* The cut sits below the tail and xhold puts the tail at Vds = 0 when parked,
+* because long devices in this kit leak more than short ones.
+xtail t bias vdda vdda sg13_lv_pmos w=2u l=1u $ 4 uA at 0.24 V overdrive, l sets the current match that times the slew
+xcut s enb t vdda sg13_lv_pmos w=1u l=0.13u $ under 20 mV at 4 uA
+xhold t en vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ park, minimum
 
-* pull o up through a mirror
-* The pull-up is a copy of an nmos current with the ring swing on its gate, so
-* it never fights xn2 with the full vdda and trips at the same ring supply
-* whatever vdda is. xn8 cuts the mirror once o is high.
-xn3 a in m vss sg13_lv_nmos w=0.15u l=0.2u $ ring node load, l near the drive peak at low gate voltage
-xn8 m ob vss vss sg13_lv_nmos w=0.3u l=0.13u $ cut, below xn3 so m sits at vss when parked
-xp2 a a vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ mirror input, small so a recovers fast after the cut
-xp3 o a vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ twice the input current, sets the untimed edge
+* compare the tap with its partner
+* Both devices share a well on s. Each ring node is the gate of one output-side
+* device and one diode-side device, so every node carries the same load.
+xown o inp s s sg13_lv_pmos w=0.8u l=0.15u $ output side, drives o up on the timed edge; area sets the offset
+xpartner m inn s s sg13_lv_pmos w=0.8u l=0.15u $ as xown
 
-* hold o high
-* A trickle past the cut keeps the mirror on at twice xn9's current while in is
-* high. It stops with xn3 when in falls, so the pull-down meets no keeper.
-xn9 m vr vss vss sg13_lv_nmos w=0.15u l=10u $ trickle, gate on vr so it scales with xn2
+* mirror the partner current
+xmirror_in m m vss vss sg13_lv_nmos w=0.5u l=0.3u $ fast enough to release o within the step, offset 10 mV at the input
+xmirror_out o m vss vss sg13_lv_nmos w=0.5u l=0.3u $ as xmirror_in
 
-* pull o down on the timed edge
-xn2 o x vss vss sg13_lv_nmos w=0.8u l=0.2u $ balances its own delay spread against the charge x draws from vr
+* restore to vdda
+* o never climbs above the ring supply plus a threshold, so xup1 is long
+* and narrow to keep the current low while it conducts near threshold at fast.
+xdown1 x1 o vss vss sg13_lv_nmos w=0.3u l=0.13u $ low trip, so o slews only a little way
+xpark1 x1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u $ park, minimum
+xup1 y1 o vdda vdda sg13_lv_pmos w=0.15u l=0.3u $ untimed edge, weak
+xcut1 x1 enb y1 vdda sg13_lv_pmos w=0.3u l=0.13u $ series cut of the nor
+xdown2 x2 x1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ untimed edge
+xup2 x2 x1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ timed edge into the output stage
+xdown3 out x2 vss vss sg13_lv_nmos w=0.8u l=0.13u $ timed edge into latch d, tspc clk and wire
+xup3 out x2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ untimed edge, within half a period at the fastest ring
 
 * park at the rails
-* x needs its own pull-down, because its pmos stops conducting near 0.4 V
-* once vr is clamped, and a goes to vdda to turn the mirror off.
-xn4 o enb vss vss sg13_lv_nmos w=0.15u l=0.13u $ park, minimum
-xn7 x enb vss vss sg13_lv_nmos w=0.15u l=0.13u $ park, minimum
-xp6 a en vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ park, minimum
-
-* drive the output
-xn5 ob o vss vss sg13_lv_nmos w=0.2u l=0.13u $ untimed edge, kept small to hold the trip high
-xp7 ob o vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ trips high, so ob rises early on the timed edge
-xn6 out ob vss vss sg13_lv_nmos w=0.8u l=0.13u $ timed edge into latch d, tspc clk and wire
-xp8 out ob vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ untimed edge, within half a period at the fastest ring
+xpark_s s enb vss vss sg13_lv_nmos w=0.15u l=0.13u $ park, minimum
+xpark_m m enb vss vss sg13_lv_nmos w=0.15u l=0.13u $ park, minimum
+xpark_o o enb vss vss sg13_lv_nmos w=0.15u l=0.13u $ park, minimum
 
 * add wiring
-cw_x x vss 0.3f
-cw_a a vss 0.2f
+cw_t t vss 0.2f
+cw_s s vss 0.3f
+cw_m m vss 0.2f
 cw_o o vss 0.3f
-cw_ob ob vss 0.3f
+cw_x1 x1 vss 0.3f
+cw_x2 x2 vss 0.3f
 cw_out out vss 3f
 .ends tisel_buf
