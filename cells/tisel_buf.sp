@@ -5,31 +5,34 @@
 * cut the tail in power-down
 * The cut sits below the tail and xhold puts the tail at Vds = 0 when parked,
 * because long devices in this kit leak more than short ones.
-xtail t bias vdda vdda sg13_lv_pmos w=2u l=1u $ 4 uA at 0.24 V overdrive, l sets the current match that times the slew
-xcut s enb t vdda sg13_lv_pmos w=1u l=0.13u $ under 20 mV at 4 uA
+xtail t bias vdda vdda sg13_lv_pmos w=2u l=1u $ 7 uA, long for the current match
+xcut s enb t vdda sg13_lv_pmos w=1u l=0.13u $ about 30 mV at 7 uA
 xhold t en vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ park, minimum
 
 * compare the tap with its partner
-* Both devices share a well on s. Each ring node is the gate of one output-side
-* device and one diode-side device, so every node carries the same load.
-xown o inp s s sg13_lv_pmos w=0.8u l=0.15u $ output side, drives o up on the timed edge; area sets the offset
-xpartner m inn s s sg13_lv_pmos w=0.8u l=0.15u $ as xown
+* Both devices share a well on s. Each ring node is the gate of one diode-side
+* device and one output-side device, so every node carries the same load.
+xown m inp s s sg13_lv_pmos w=0.8u l=0.15u $ diode side, takes the tail when inp falls below inn; area sets the offset
+xpartner o inn s s sg13_lv_pmos w=0.8u l=0.15u $ as xown
 
-* mirror the partner current
-xmirror_in m m vss vss sg13_lv_nmos w=0.5u l=0.3u $ fast enough to release o within the step, offset 10 mV at the input
+* mirror the tap's current onto o
+* Both pair devices conduct while the buffer rests, so m already sits near
+* its threshold when the tap falls and o is pulled down without a wake-up delay.
+xmirror_in m m vss vss sg13_lv_nmos w=0.5u l=0.3u $ small, so m follows within a step
 xmirror_out o m vss vss sg13_lv_nmos w=0.5u l=0.3u $ as xmirror_in
 
+* release the mirror
+* A trickle of about 1 uA drains m once the tap rises, because the diode alone
+* lets the mirror current die away too slowly for the fastest ring.
+xtrickle m en vss vss sg13_lv_nmos w=0.15u l=8u $ about 1 uA, off in power-down
+
 * restore to vdda
-* o never climbs above the ring supply plus a threshold, so xup1 is long
-* and narrow to keep the current low while it conducts near threshold at fast.
-xdown1 x1 o vss vss sg13_lv_nmos w=0.3u l=0.13u $ low trip, so o slews only a little way
-xpark1 x1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u $ park, minimum
-xup1 y1 o vdda vdda sg13_lv_pmos w=0.15u l=0.3u $ untimed edge, weak
-xcut1 x1 enb y1 vdda sg13_lv_pmos w=0.3u l=0.13u $ series cut of the nor
-xdown2 x2 x1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ untimed edge
-xup2 x2 x1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ timed edge into the output stage
-xdown3 out x2 vss vss sg13_lv_nmos w=0.8u l=0.13u $ timed edge into latch d, tspc clk and wire
-xup3 out x2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ untimed edge, within half a period at the fastest ring
+* o rests at the ring supply plus a pmos threshold, which at fast is less than
+* a threshold below vdda, so xdown1 must hold x1 low against a conducting xup1.
+xup1 x1 o vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ timed edge, trips early in the fall of o
+xdown1 x1 o vss vss sg13_lv_nmos w=0.3u l=0.13u $ untimed edge, and holds x1 low while o rests
+xdown2 out x1 vss vss sg13_lv_nmos w=0.8u l=0.13u $ timed edge into latch d, tspc clk and wire
+xup2 out x1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ untimed edge, within half a period at the fastest ring
 
 * park at the rails
 xpark_s s enb vss vss sg13_lv_nmos w=0.15u l=0.13u $ park, minimum
@@ -42,6 +45,5 @@ cw_s s vss 0.3f
 cw_m m vss 0.2f
 cw_o o vss 0.3f
 cw_x1 x1 vss 0.3f
-cw_x2 x2 vss 0.3f
 cw_out out vss 3f
 .ends tisel_buf
