@@ -5,9 +5,9 @@
 * set the line from a resistor
 * The line has its own reference, so the 20 switching tails never reach the
 * transconductor's bias lines.
-xdiode bias bias vdda vdda sg13_lv_pmos w=4u l=1u ng=2 $ two tail fingers, 14 uA
-xload bias foot vss rppd w=0.5u l=84u $ about 43 kOhm, 14 uA at typical
-xcut foot en vss vss sg13_lv_nmos w=1u l=0.13u $ cut, a few mV at 14 uA
+xdiode bias bias vdda vdda sg13_lv_pmos w=4u l=1u ng=2 $ two tail fingers, 16 uA
+xload bias foot vss rppd w=0.5u l=70u $ about 36 kOhm, 16 uA at typical
+xcut foot en vss vss sg13_lv_nmos w=1u l=0.13u $ cut, a few mV at 16 uA
 
 * decouple the line to enb
 * The resistor alone would take about 15 ns to pull the line and the tails'

@@ -29,8 +29,8 @@ xtrickle m en vss vss sg13_lv_nmos w=0.15u l=8u $ about 1 uA, off in power-down
 * restore to vdda
 * o rests at the ring supply plus a pmos threshold, which at fast is less than
 * a threshold below vdda, so xdown1 must hold x1 low against a conducting xup1.
-xup1 x1 o vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ timed edge, trips early in the fall of o
-xdown1 x1 o vss vss sg13_lv_nmos w=0.3u l=0.13u $ untimed edge, and holds x1 low while o rests
+xup1 x1 o vdda vdda sg13_lv_pmos w=1u l=0.13u $ timed edge, trips early in the fall of o
+xdown1 x1 o vss vss sg13_lv_nmos w=0.2u l=0.13u $ untimed edge, and holds x1 low while o rests
 xdown2 out x1 vss vss sg13_lv_nmos w=0.8u l=0.13u $ timed edge into latch d, tspc clk and wire
 xup2 out x1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ untimed edge, within half a period at the fastest ring
 
