@@ -10,7 +10,7 @@ xload bias foot vss rppd w=0.5u l=70u $ about 36 kOhm, 16 uA at typical
 xcut foot en vss vss sg13_lv_nmos w=1u l=0.13u $ cut, a few mV at 16 uA
 
 * decouple the line to enb
-* The resistor alone would take about 15 ns to pull the line and the tails'
+* The resistor alone would take about 20 ns to settle the line and the tails'
 * gates down from vdda. enb is a quiet low rail once released, and its falling
 * edge carries the line most of the way down at once.
 xdecouple bias enb cap_cmim w=14u l=14u $ lands the line a little below its value at typical

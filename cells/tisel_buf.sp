@@ -5,8 +5,8 @@
 * cut the tail in power-down
 * The cut sits below the tail and xhold puts the tail at Vds = 0 when parked,
 * because long devices in this kit leak more than short ones.
-xtail t bias vdda vdda sg13_lv_pmos w=2u l=1u $ 7 uA, long for the current match
-xcut s enb t vdda sg13_lv_pmos w=1u l=0.13u $ about 30 mV at 7 uA
+xtail t bias vdda vdda sg13_lv_pmos w=2u l=1u $ 8 uA at typical, long for the current match
+xcut s enb t vdda sg13_lv_pmos w=1u l=0.13u $ about 30 mV at 8 uA
 xhold t en vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ park, minimum
 
 * compare the tap with its partner
@@ -27,10 +27,11 @@ xmirror_out o m vss vss sg13_lv_nmos w=0.5u l=0.3u $ as xmirror_in
 xtrickle m en vss vss sg13_lv_nmos w=0.15u l=8u $ about 1 uA, off in power-down
 
 * restore to vdda
-* o rests at the ring supply plus a pmos threshold, which at fast is less than
-* a threshold below vdda, so xdown1 must hold x1 low against a conducting xup1.
+* o rests near the ring supply plus a pmos threshold, below vdda, so xup1 is
+* wide against a narrow xdown1 to put the trip high. At slow a balanced pair
+* tripped only below 0.4 V and VCO N's taps were lost.
 xup1 x1 o vdda vdda sg13_lv_pmos w=1u l=0.13u $ timed edge, trips early in the fall of o
-xdown1 x1 o vss vss sg13_lv_nmos w=0.2u l=0.13u $ untimed edge, and holds x1 low while o rests
+xdown1 x1 o vss vss sg13_lv_nmos w=0.2u l=0.13u $ untimed edge, holds x1 low while o rests
 xdown2 out x1 vss vss sg13_lv_nmos w=0.8u l=0.13u $ timed edge into latch d, tspc clk and wire
 xup2 out x1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ untimed edge, within half a period at the fastest ring
 

@@ -29,7 +29,8 @@ the next, and no window loses a step.
 |---|---|---|
 | Transconductor | `tisel_gm` | input pair with rsil degeneration, folded and mirrored out to two tail currents of about 104 +/- 40 uA at typical |
 | Ring core | `tisel_rings` | two VCOs, each two five-stage rings locked in anti-phase, drawn and extracted |
-| Tap buffer | `tisel_buf` | lifts each ring tap from the ring supply to `vdda` |
+| Tap buffer | `tisel_buf` | compares each ring node with its partner in the other ring and gives a falling `vdda` edge where the node falls through it, ten per VCO |
+| Buffer bias | `tisel_bias` | the tap buffers' own tail line, set by a resistor and kicked by the release edge |
 | Phase latch | `tisel_latch` | samples the ten taps of a VCO when the gate opens and closes |
 | Divider | `tisel_tspc` | TSPC divide-by-two on taps A0, A2, B0 and B2, stopped by the count gate |
 | Conversion logic | `tisel_ctrl` | synchroniser, window sequence, ripple counters, phase decoder and subtraction, in SystemVerilog on the kit's standard cells |

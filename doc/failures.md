@@ -100,16 +100,57 @@ they were met.
      took the worst buffer-output steps of three draws from 23.9, 31.8 and 47.3% to 13.2, 28.2 and
      35.3% but cut the frequency by 9.4%, which would put the span at slow near 290 MHz.
 
-  The cause is the delay spread of single devices at a ring supply of about 0.62 V. Without the
-  latches the rings run only 0.4 to 0.9% apart, yet the ring nodes alone show worst steps of 8.5% to
-  19.5%, and twice the latch size moved them by at most 2 points. The tap buffer delays an edge by
-  445 ps, two steps, with a spread of 14 to 15 ps (6.5% of a step), and each step is the difference
-  of two buffer delays, so the buffers alone give about 9.5% rms. Most of the spread comes from the
-  buffer's input PMOS on the ring supply (14.8 ps alone) and its pull-down (8.7 ps). Meeting the row needs about a
-  third of that spread, so about nine times the device area in the main inverters and the buffers,
-  which the span at slow, 7% above its limit, cannot pay for. The row stays unmet with its best
-  figure. A buffer whose first stage is not starved on the ring supply, or reading the phase at the
-  ring nodes, would change the architecture and the span budget of R1.
+  4. The tap buffer was replaced by one on vdda that trips where a ring node crosses its partner
+     (`tisel_buf` and its bias line `tisel_bias`). In the first three of the 10 samples of `ring
+     --samples 10` at typical, read from the saved waveforms, the worst step at the latch inputs was
+     36.6%, 21.3% and 15.0% on VCO P and 87.4%, 64.1% and 33.0% on VCO N, against 6.2%, 3.5% and
+     2.2% and 3.4%, 2.8% and 2.9% at the crossings of the same runs. The other samples stopped in
+     the lock search. This is worse than attempt 2, see the entry on the crossing buffer's mismatch.
+
+  The rings are not the cause. Read where A_k crosses B_k, the worst step of each of the 10
+  samples is 2.6% to 7.0% on both VCOs, while the same nodes read at half their own ring supply
+  give 7.6% to 25.6% (design review D10). The single-ended read spreads the steps, because each
+  node's own swing and threshold set the moment it is read, and the pseudo-differential pair
+  already carries an even comb. The first estimate in this entry blamed the ring devices and
+  asked for about nine times their area, which was wrong. The single-ended tap buffer delays an
+  edge by 445 ps, two steps, with a spread of 14 to 15 ps (6.5% of a step), most of it from its
+  input PMOS on the ring supply (14.8 ps alone) and its pull-down (8.7 ps). The ring bench now
+  prints `crossing_step_error_pct` beside `step_error_pct`, so every run shows the two apart.
+- **Crossing buffer output capped below its inverter's trip.** The first crossing buffer drove
+  its output up through the device whose gate is the falling tap, and an NMOS inverter read it.
+  That output cannot rise above the pair's common source, about 0.6 V once the tap is low, while
+  the inverter trips near 0.5 V, so the edge crawled to the trip and the buffer delayed it by about
+  0.8 ns. The ring bench at typical gave 1.31%, but every mismatch sample stopped with comb edges
+  out of order. The timed edge now falls from the common source through the mirror, and a PMOS
+  inverter reads it.
+- **Mirror held the output down at VCO N.** With the mirror diode on the tap's side, the mirror
+  current dies away slowly in weak inversion once the tap rises, and the output did not recover
+  within half a period of VCO N. The ring bench at typical read no comb edge. A trickle of about
+  1 uA drains the mirror node, switched by `en`.
+- **Buffer bias line took 20 ns to wake.** The resistor-fed line and the gates of 20 tails came
+  down from vdda at 16 uA and settled within 3 mV only 20 ns after release, so the ring bench's
+  lock time rose from 9.2 to 12.1 ns. The line is now decoupled to `enb`, whose falling edge
+  carries it most of the way at once, and the lock time at typical is 7.6 ns.
+- **VCO N's taps lost at slow.** The resistor bias gives about two thirds of its typical current at
+  slow, 1.08 V, -20 C, and the first inverter tripped only when the output fell below about 0.4 V.
+  VCO N's buffer outputs stopped at 0.59 V and the ring bench found one comb edge. The first
+  inverter's PMOS is now 1 um against a 0.2 um NMOS and the bias resistor is 36 kOhm, and slow
+  reads 2.61%.
+- **Crossing buffer mismatch (open).** The crossing buffer spreads its delay more than the
+  single-ended one (attempt 4 of the mismatch entry). In a one-buffer bench that is not part of the
+  project (ideal ramps at VCO P's 4.3 V/ns and VCO N's 10 V/ns, ten buffers, 3 to 6 draws each),
+  an earlier sizing of this buffer (7 uA tails) spread its delay by 12 ps at VCO P and 22 ps at
+  VCO N, and with mismatch left in the mirror alone by 10 ps of the 12. Its mirror runs at 3 to 8 uA
+  in weak inversion, where a few
+  mV of threshold shift change its current by tens of percent, and the output falls at only about
+  2 V/ns, so the first inverter's trip spread costs about 5 ps more. Meeting the row needs about
+  3 ps. Variants tried in the same bench were no better: a fully differential comparator with
+  long sinks (13 ps at VCO P), a single-output comparator with a long sink in place of the mirror
+  (slower than half a period of VCO N at the same power), and wider mirrors (slower). A buffer that
+  meets it must time its edge from a strong-inversion current and slew its output several times
+  faster. At 20 buffers that costs more than the analog budget of 1.05 mW at typical allows, since
+  this buffer already raises the ring bench's vdda current by 74 uA (0.09 mW) over the single-ended
+  one.
 - **A0's seed plate high after release.** A0's seed capacitor had its gate on the delayed release
   edge, so its channel stayed inverted while B0's gate sat low like every other node's, and A0
   carried about 0.2 fF more than the other nodes. The step error in the ring bench at typical was
