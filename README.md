@@ -59,6 +59,13 @@ A row marked open stands in `signoff/pending` with its reason.
 | flow_setup, flow_hold | at least 0 ns | 0.305 ns (slow), 0.114 ns (fast) | slow and fast Liberty, 5% derate | routed logic | CI | met |
 | flow_route | 0 | 0 | once | routed logic | CI | met |
 
+The `ring` bench prints two step figures for each VCO. `step_error_pct` is read at the latch
+inputs, after the tap buffers, and is the one the rows judge. `crossing_step_error_pct` is read
+where each ring node falls through its partner in the other ring, ahead of the buffers, so you can
+tell a ring fault from a buffer fault. The tap buffer in the figures above is the single-ended one
+of 7d890f3; the crossing buffer that replaced it and its open mismatch are described in
+`doc/failures.md`.
+
 At typical the five DC inputs of `adc_convert` gave codes -604, -301, 0, 301 and 604, in order.
 `adc_wake` converts one window after `enable` and reads the settled code from the rates of the taps
 over the last 40 ns of that window, so `decoders_agree` compares the two decoders only where both
