@@ -101,11 +101,13 @@ they were met.
      35.3% but cut the frequency by 9.4%, which would put the span at slow near 290 MHz.
 
   4. The tap buffer was replaced by one on vdda that trips where a ring node crosses its partner
-     (`tisel_buf` and its bias line `tisel_bias`). In the first three of the 10 samples of `ring
-     --samples 10` at typical, read from the saved waveforms, the worst step at the latch inputs was
-     36.6%, 21.3% and 15.0% on VCO P and 87.4%, 64.1% and 33.0% on VCO N, against 6.2%, 3.5% and
-     2.2% and 3.4%, 2.8% and 2.9% at the crossings of the same runs. The other samples stopped in
-     the lock search. This is worse than attempt 2, see the entry on the crossing buffer's mismatch.
+     (`tisel_buf` and its bias line `tisel_bias`), with `signoff sim` of `ring --samples 10` at
+     typical on commit d3c5600 and the drawn rings. The bench's own read stopped in the lock search
+     in samples 1, 2, 4, 6 and 7, and gave 25.7%, 29.4%, 44.0%, 46.7% and 39.8% in samples 3, 5, 8,
+     9 and 10. Read from the same runs' waveforms over 25 to 36 ns, the worst step at the latch
+     inputs was 13.7% to 34.1% on VCO P and 25.8% to 92.3% on VCO N, while at the crossings it was
+     2.2% to 6.2% on VCO P and 2.8% to 6.8% on VCO N. This is worse than attempt 2, see the entry on
+     the crossing buffer's mismatch.
 
   The rings are not the cause. Read where A_k crosses B_k, the worst step of each of the 10
   samples is 2.6% to 7.0% on both VCOs, while the same nodes read at half their own ring supply
