@@ -155,7 +155,7 @@ ground. Every ring wire is shielded from the other ring wires of its VCO by grou
 Metal3 trim plate on each node brings every node to the same capacitance to fixed nets, because
 couplings between ring nodes that move at different phases make the steps uneven. The trim heights
 (`TRIM` in the script) were set from the `ring_alone` bench and must be set again after any change
-to the wiring. The crossing tap buffers load every node with one gate on each ring, alike on all
+to the wiring. The crossing tap buffers load every node with two pair gates, alike on all
 nodes, and with them `ring_alone` read 0.34%, 0.73% and 0.48% at typical, slow and fast (`signoff
 sim`, commit 1ef198d), so the heights were kept. The GDS is built by `make layout` and never committed.
 
