@@ -85,8 +85,8 @@ they were met.
   slowly and the pull-down held the shifter node against the mirror. That NMOS is now l = 0.15 um.
 - **Larger pull-down slowed the ring.** A 1.0 um pull-down doubled the charge each buffer draws from
   the ring supply and cut the typical frequencies by 9.5%. It is 0.8 um, costing about 8%.
-- **Mismatch (open after three attempts).** The row asks for every step within 15% in each of 10
-  samples at typical, and VCO P at its lowest current misses it.
+- **Mismatch (open after four attempts).** The row asks for every step within 15% in each of 10
+  samples at typical, and the steps read at the latch inputs miss it.
   1. The first tap buffer dropped edges in every sample at the low end, so no figure was read.
   2. With the mirrored tap buffer no edge is lost, and the samples gave 11.7% to 27.7% on the drawn
      rings, 2 of 10 within 15% (CI on 7aed7eb). This is the best figure.
@@ -99,7 +99,6 @@ they were met.
      lowest tail current improved the worst steps by 10 to 30%, and a 1.6 um buffer input PMOS
      took the worst buffer-output steps of three draws from 23.9, 31.8 and 47.3% to 13.2, 28.2 and
      35.3% but cut the frequency by 9.4%, which would put the span at slow near 290 MHz.
-
   4. The tap buffer was replaced by one on vdda that trips where a ring node crosses its partner
      (`tisel_buf` and its bias line `tisel_bias`), with `signoff sim` of `ring --samples 10` at
      typical on commit d3c5600 and the drawn rings. The bench's own read stopped in the lock search
@@ -142,13 +141,14 @@ they were met.
   single-ended one (attempt 4 of the mismatch entry). In a one-buffer bench that is not part of the
   project (ideal ramps at VCO P's 4.3 V/ns and VCO N's 10 V/ns, ten buffers, 3 to 6 draws each),
   an earlier sizing of this buffer (7 uA tails) spread its delay by 12 ps at VCO P and 22 ps at
-  VCO N, and with mismatch left in the mirror alone by 10 ps of the 12. Its mirror runs at 3 to 8 uA
-  in weak inversion, where a few
-  mV of threshold shift change its current by tens of percent, and the output falls at only about
-  2 V/ns, so the first inverter's trip spread costs about 5 ps more. Meeting the row needs about
+  VCO N. With 4 uA tails and mismatch left in the mirror alone it spread by 10 ps of 12. The
+  mirror runs at 3 to 8 uA in weak inversion, where a few mV of threshold shift change its current
+  by tens of percent, and the output falls at only about 2 V/ns, so the first inverter's trip spread
+  costs about 5 ps more. Meeting the row needs about
   3 ps. Variants tried in the same bench were no better: a fully differential comparator with
   long sinks (13 ps at VCO P), a single-output comparator with a long sink in place of the mirror
-  (slower than half a period of VCO N at the same power), and wider mirrors (slower). A buffer that
+  (its output did not settle within half a period of VCO N, or took 0.5 to 0.8 ns, at the same
+  power), and a 1:2 mirror or a weaker first-inverter NMOS (36 and 43 ps at VCO N). A buffer that
   meets it must time its edge from a strong-inversion current and slew its output several times
   faster. At 20 buffers that costs more than the analog budget of 1.05 mW at typical allows, since
   this buffer already raises the ring bench's vdda current by 74 uA (0.09 mW) over the single-ended
