@@ -144,9 +144,8 @@ they were met.
   VCO N. With 4 uA tails and mismatch left in the mirror alone it spread by 10 ps of 12. The
   mirror runs at 3 to 8 uA in weak inversion, where a few mV of threshold shift change its current
   by tens of percent, and the output falls at only about 2 V/ns, so the first inverter's trip spread
-  costs about 5 ps more. Meeting the row needs about
-  3 ps. Variants tried in the same bench were no better: a fully differential comparator with
-  long sinks (13 ps at VCO P), a single-output comparator with a long sink in place of the mirror
+  costs about 5 ps more. Meeting the row needs about 3 ps. Variants tried in the same bench were no
+  better: a fully differential comparator with long sinks (13 ps at VCO P), a single-output comparator with a long sink in place of the mirror
   (its output did not settle within half a period of VCO N, or took 0.5 to 0.8 ns, at the same
   power), and a 1:2 mirror or a weaker first-inverter NMOS (36 and 43 ps at VCO N). A buffer that
   meets it must time its edge from a strong-inversion current and slew its output several times
