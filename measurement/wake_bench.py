@@ -48,6 +48,7 @@ def measure(folder, logic=None):
     # In two-window runs this matched the second window's tap advance within 0.04 steps at
     # every corner, so the bench stops after the first window.
     gate_length = first_close - first_open
+    gate_steps = {vco: phase.advance(*run.edges[vco], first_open, first_close) for vco in ("p", "n")}
     settled = steady_code(run.edges, first_close, gate_length)
     if settled <= 0:
         raise MeasurementError(f"settled code {settled:.1f} at full-scale positive input is not positive")
@@ -85,6 +86,8 @@ def measure(folder, logic=None):
         "power_mw": analog + kit_cells + logic_mw,
         "first_window_ns": (first_open - release[0]) * 1e9,
         "first_code": code,
+        "steps_p": gate_steps["p"],
+        "steps_n": gate_steps["n"],
         "settled_code": settled,
         "unknown_cycles": windows.unknown_cycles(folder / "ctrl_unknown.log"),
         **branches,

@@ -88,6 +88,14 @@ def test_settled_wake_has_no_first_window_error(tmp_path):
     assert figures["analog_power_mw"] == pytest.approx(1.2 * (1e-3 + 2e-5) * 1e3, rel=1e-3)
 
 
+def test_steps_over_the_gate_come_from_the_taps(tmp_path):
+    print("adc_wake: 180 ns gate at 900 and 500 MHz gives 1620 and 900 steps")
+    wake_run(tmp_path)
+    figures = wake_bench.measure(tmp_path)
+    assert figures["steps_p"] == pytest.approx(1620, abs=0.05)
+    assert figures["steps_n"] == pytest.approx(900, abs=0.05)
+
+
 def test_power_adds_the_logic_over_the_first_period(tmp_path, routed_logic):
     print("adc_wake: 1.224 mW analog, 0.12 mW kit cells and 0.25 mW logic over 25.05 to 225.05 ns")
     wake_run(tmp_path)
