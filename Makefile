@@ -7,6 +7,10 @@ PYTHON := $(VENV)/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
+# Fail a recipe when any command of a pipe fails, so a run filtered through grep still stops make.
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
 .PHONY: all setup logic flow layout layout-plot plots sim model deadband crossed test pytest signoff clean
 
 all: logic
@@ -54,8 +58,8 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py
 
 # convert five DC inputs on the whole IP at typical and print the codes
-sim: setup logic
-	signoff sim $(CONFIG) adc_convert --corner typical | grep -E "code_|reversals|code_error|typical:"
+sim: setup logic layout
+	signoff sim $(CONFIG) adc_convert --corner typical --out $(BUILD)/sim | grep -E "code_|reversals|code_error|typical:"
 
 # convert a -1 dBFS sine through the model from its committed parameters and print the SNDR
 CORNER ?= slow
@@ -64,8 +68,11 @@ model: setup
 
 # draw the datasheet curves from the raw files of a sign-off run
 RUN ?= $(BUILD)/signoff/tisel
-plots: setup
+plots: setup $(RUN)/report.json
 	$(PYTHON) -m measurement.datasheet_plots $(RUN)
+
+$(RUN)/report.json: | setup logic flow layout
+	signoff run $(CONFIG) --out $(RUN)
 
 # convert a few mV around 0 V on the extracted rings, where the two VCOs could lock
 deadband: setup logic layout
@@ -73,17 +80,23 @@ deadband: setup logic layout
 
 # run each block's bench once at the crossed corners, outside the sign-off
 CROSSED := slow_high_supply,fast_low_supply,fast_slow_passives,slow_fast_passives
-crossed: setup logic layout
-	-signoff sim corners/crossed.toml ring powerdown --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed/ring
-	-signoff sim corners/crossed.toml transfer --corner $(CROSSED) --out $(BUILD)/crossed/transfer
-	-signoff sim corners/crossed.toml adc_wake --corner $(CROSSED) --out $(BUILD)/crossed/adc_wake
+# Every run is made even when an earlier one fails, and the target fails if any did.
+crossed: setup logic flow layout
+	status=0; \
+	signoff sim corners/crossed.toml ring powerdown --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed/ring || status=1; \
+	signoff sim corners/crossed.toml transfer --corner $(CROSSED) --out $(BUILD)/crossed/transfer || status=1; \
+	signoff sim corners/crossed.toml adc_wake --corner $(CROSSED) --out $(BUILD)/crossed/adc_wake || status=1; \
+	exit $$status
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations are run even when the first fails, and the target fails if either did.
 signoff: setup logic flow layout
-	signoff run $(CONFIG)
-	signoff run signoff/tisel_rings.toml
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/tisel_rings.toml || status=1; \
+	exit $$status
 
 test: pytest signoff
 

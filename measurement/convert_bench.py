@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -43,8 +44,20 @@ def deck(root, header, netlist, level):
     return f"{title} at {level:+.4f} V\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
 
 
+def processes(count):
+    """Levels to run at once: all of them, or as many as this process may use cores."""
+    return max(1, min(count, len(os.sched_getaffinity(0))))
+
+
+def finished(place, process):
+    """True when a level's ngspice run ended cleanly and wrote its raw file."""
+    log = (place / "run.log").read_text(errors="replace")
+    return process.returncode == 0 and (place / RAW).is_file() and not re.search(
+        r"(?i)timestep too small|simulation\(s\) aborted|^error", log, re.M)
+
+
 def simulate(folder):
-    """Run one ngspice process for each level side by side, each in its own folder."""
+    """Run one ngspice process for each level, side by side where there are cores, each in its own folder."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the sign-off's models and cells")
@@ -53,9 +66,8 @@ def simulate(folder):
     if not logic.is_file():
         raise MeasurementError(f"{logic} is missing; run make logic")
 
-    # start every level
+    # write every level's deck
     chosen = levels()
-    runs = []
     for index, level in enumerate(chosen):
         place = level_folder(folder, index)
         place.mkdir(parents=True, exist_ok=True)
@@ -63,19 +75,29 @@ def simulate(folder):
         link.unlink(missing_ok=True)
         link.symlink_to(logic)
         (place / "run.sp").write_text(deck(root, header, netlist, level))
-        with open(place / "run.log", "w") as log:
-            runs.append(subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT))
-        print(f"adc_convert: started {level:+.4f} V in {place}", file=sys.stderr)
 
-    # wait for all of them
-    failed = []
-    for index, (level, process) in enumerate(zip(chosen, runs)):
-        place = level_folder(folder, index)
-        process.wait()
-        log = (place / "run.log").read_text(errors="replace")
-        if process.returncode != 0 or not (place / RAW).is_file() or re.search(r"(?i)timestep too small|simulation\(s\) aborted|^error", log, re.M):
-            failed.append(f"{level:+.4f} V (see {place / 'run.log'})")
-        print(f"adc_convert: {level:+.4f} V finished with status {process.returncode}", file=sys.stderr)
+    # run them, at most processes() at once
+    waiting = list(enumerate(chosen))
+    running, failed = [], []
+    limit = processes(len(chosen))
+    while waiting or running:
+        while waiting and len(running) < limit:
+            index, level = waiting.pop(0)
+            place = level_folder(folder, index)
+            with open(place / "run.log", "w") as log:
+                running.append((index, level, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
+                                                               stderr=subprocess.STDOUT)))
+            print(f"adc_convert: started {level:+.4f} V in {place}", file=sys.stderr)
+        time.sleep(1)
+        for entry in list(running):
+            index, level, process = entry
+            if process.poll() is None:
+                continue
+            running.remove(entry)
+            place = level_folder(folder, index)
+            if not finished(place, process):
+                failed.append(f"{level:+.4f} V (see {place / 'run.log'})")
+            print(f"adc_convert: {level:+.4f} V finished with status {process.returncode}", file=sys.stderr)
     if failed:
         raise MeasurementError(f"ngspice failed at {', '.join(failed)}")
     return folder

@@ -122,3 +122,50 @@ def test_levels_from_the_environment(monkeypatch):
     monkeypatch.setenv("TISEL_LEVELS", "0,a")
     with pytest.raises(MeasurementError, match="volts"):
         convert_bench.levels()
+
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    """A project root with the bench deck and a shell script on PATH in place of ngspice."""
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    (root / "build").mkdir()
+    (root / "benches" / "adc_convert.sp").write_text((convert_bench.Path.cwd() / convert_bench.DECK).read_text())
+    (root / "build" / "tisel_ctrl.vvp").write_text("")
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\n" + script)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.chdir(root)
+    monkeypatch.setenv("PATH", f"{tools}:{convert_bench.os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "c.spice")
+
+
+def test_levels_run_no_wider_than_the_cores(tmp_path, monkeypatch):
+    print("adc_convert: five levels on two cores run at most two at once")
+    journal = tmp_path / "journal"
+    fake_ngspice(tmp_path, monkeypatch, f"echo start $(date +%s.%N) >> {journal}\nsleep 0.5\n"
+                                        f"touch {convert_bench.RAW}\necho end $(date +%s.%N) >> {journal}\n")
+    monkeypatch.setattr(convert_bench.os, "sched_getaffinity", lambda pid: {0, 1})
+    convert_bench.simulate(tmp_path / "run")
+
+    events = sorted((float(moment), 1 if kind == "start" else -1)
+                    for kind, moment in (line.split() for line in journal.read_text().splitlines()))
+    assert sum(1 for _, change in events if change == 1) == 5
+    assert max(np.cumsum([change for _, change in events])) == 2
+
+
+def test_processes_follow_the_cores(monkeypatch):
+    monkeypatch.setattr(convert_bench.os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert convert_bench.processes(5) == 5
+    monkeypatch.setattr(convert_bench.os, "sched_getaffinity", lambda pid: {3})
+    assert convert_bench.processes(5) == 1
+
+
+def test_a_failed_level_fails_the_bench(tmp_path, monkeypatch):
+    print("adc_convert: a level whose ngspice stops on a too small time step fails the bench")
+    fake_ngspice(tmp_path, monkeypatch, f"touch {convert_bench.RAW}\n"
+                                        "grep -q 'at -0.2000 V' run.sp && echo 'Error: timestep too small'\nexit 0\n")
+    with pytest.raises(MeasurementError, match=r"-0.2000 V \(see"):
+        convert_bench.simulate(tmp_path / "run")
