@@ -92,10 +92,11 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations are run even when the first fails, and the target fails if either did.
+SIGNOFF_FLAGS ?=
 signoff: setup logic flow layout
 	status=0; \
-	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/tisel_rings.toml || status=1; \
+	signoff run $(CONFIG) $(SIGNOFF_FLAGS) || status=1; \
+	signoff run signoff/tisel_rings.toml $(SIGNOFF_FLAGS) || status=1; \
 	exit $$status
 
 test: pytest signoff

@@ -208,3 +208,18 @@ for none), and the bench or test of this project that covers it.
        reading of the longer runs of the same circuit (README, run time). ``adc_convert`` runs its
        five levels side by side, and the logic is simulated only in the whole-IP benches.
      - The run-time table in the README.
+   * - D11
+     - The whole IP cost twice the core per simulated ns, because ngspice lowers trtol from 7 to 1
+       whenever an XSPICE instance is in the netlist.
+     - major
+     - The whole-IP decks set ``xtrtol=7``, after a full-window ``adc_wake`` at typical and fast
+       at both settings side by side.
+     - The xtrtol comparison in the README (run time).
+   * - E5
+     - Judging xtrtol by the code alone leaves out the steps before quantisation, fast (the
+       smallest steps) and the gate-to-sample skew, and one LSB flips by chance.
+     - moderate
+     - Steps over the gate from the taps within 0.1%, the code within one LSB, the first-window
+       error within 0.1% of full scale, ``skew_ps`` within 10% and power within 1%, at typical
+       and fast. The comparison is repeated once the crossing tap buffer is in.
+     - ``adc_wake`` prints ``steps_p`` and ``steps_n``. The xtrtol comparison in the README.

@@ -184,34 +184,39 @@ extraction and the `ring_step` row of its own `ring_alone` bench, and every benc
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the
 OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and OpenSTA, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in the interpreter that `$PYTHON_EXE`
 names, Python 3 with venv, and `signoff`, the project's sign-off tool.
+
+On a fresh clone you need two commands:
+
+```
+make sim       # the whole IP at typical: codes of five DC inputs, in build/sim
+make test      # pytest, then signoff run on both configurations
+```
+
+Each target first builds what it uses: the Python packages in `build/venv` (`make setup`),
+`tisel_ctrl` compiled for d_cosim and checked in Yosys (`make logic`), the ring core's GDS
+(`make layout`) and, for the sign-off, the routed logic (`make flow`, about 10 minutes on 8 cores).
+Every target exits non-zero when one of its runs fails, and `make sim` also when a row that it
+judges is missed. On a machine with fewer cores, `make test SIGNOFF_FLAGS="-j 2"` holds the
+sign-off to two runs at a time.
+
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which lists each open row with its
 reason and each part that is not built yet.
 
-Set up once:
+Other targets:
 
 ```
-make setup     # numpy, scipy, pytest and matplotlib in build/venv
-make logic     # tisel_ctrl compiled for d_cosim, and checked in Yosys
-make layout    # build/gds/tisel_rings.gds, drawn from the schematic's devices
-make flow      # tisel_ctrl placed and routed by the stock flow, in build/flow
-```
-
-Then:
-
-```
-make test      # pytest, then signoff run on both configurations
-make sim       # the whole IP at typical: codes of five DC inputs, as five parallel runs
-make deadband  # the same at 0, +/-1, +/-2 and +/-5 mV, where the two VCOs could lock
+make deadband  # the whole IP at 0, +/-1, +/-2 and +/-5 mV, where the two VCOs could lock
 make crossed   # each block's bench once at the crossed corners
 make model     # a -1 dBFS sine through the model from model/slow.params, with its SNDR (CORNER=typical or fast for the others)
 make plots     # the datasheet curves in doc/ from the raw files of build/signoff/tisel (RUN=folder for another run)
 ```
 
-While you work on one bench, run it at one corner:
+`make plots` runs the sign-off first when its folder holds no report. While you work on one bench,
+run it at one corner:
 
 ```
-signoff sim signoff/tisel.toml ring --corner typical
+signoff sim signoff/tisel.toml ring --corner typical --samples 0
 ```
 
 ## Run time
