@@ -27,8 +27,9 @@ vib bout ibias 0
 * 100 MHz clock and enable, 100 ps edges through 50 Ohm
 vclk clksrc 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
 rclk clksrc clk 50
-* enable rises late in a clock phase and drops for one cycle in the middle of the first window
-ven ensrc 0 pwl(0 0 5.3n 0 5.4n {vdd} 125.3n {vdd} 125.4n 0 135.3n 0 135.4n {vdd})
+* enable rises late in a clock phase and drops for one cycle while the first window counts
+* The drop comes in cycle 3 rather than mid-window so that the run can stop 60 ns sooner.
+ven ensrc 0 pwl(0 0 5.3n 0 5.4n {vdd} 65.3n {vdd} 65.4n 0 75.3n 0 75.4n {vdd})
 ren ensrc enable 50
 
 xtop vdda vddd 0 vinp vinn ibias clk enable tisel_top
@@ -45,7 +46,7 @@ save v(vdda) v(vddd) v(enable) v(srcp) v(srcn) i(vsa) i(vsd) i(vib)
 set xtrtol=7
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples.
-tran 10p 370n 0 50p uic
+tran 10p 310n 0 50p uic
 set filetype=binary
 write adc_restart.raw
 .endc

@@ -73,7 +73,7 @@ for none), and the bench or test of this project that covers it.
      - ``enable`` reaches the transconductor, tails and rings through kit inverters (sg13g2_inv_4).
        The logic opens the first window on the edge after its two-flop synchroniser.
      - ``adc_wake`` (enable 0.5 ns before an edge), ``adc_convert`` (enable late in a phase) and
-       ``adc_restart`` (one-cycle enable drop in the middle of a window).
+       ``adc_restart`` (one-cycle enable drop while a window counts).
    * - R8
      - Behind an off header the switched rails and the outputs that follow them float.
      - major
