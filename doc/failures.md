@@ -211,8 +211,20 @@ they were met.
   about 6 s per ns, because each bridge event cuts the time step. Four windows would take about an
   hour. The latch went from 24 to 13 devices and the divider from 22 to 17, and the 12 uncounted
   taps drive a 4-device dummy clock input instead of a whole divider, which halved the cost of the
-  sampling path. Any XSPICE bridge in the netlist still doubles the number of time points, whether
-  or not its input moves, so the whole-IP benches stay about twice as slow per ns as the core.
+  sampling path. Any XSPICE bridge in the netlist still doubled the number of time points, whether
+  or not its input moved, because ngspice then lowers trtol from 7 to 1. The whole-IP decks now set
+  `xtrtol=7`, which took `adc_wake` from 1525 to 849 s of CPU at typical and from 1774 to 1063 s
+  at fast (README, run time).
+- **Power at fast moved with the time step.** In the side-by-side `adc_wake` at fast, xtrtol 7
+  moved `power_mw` by 1.54% against the 1% that the comparison allowed, while the analog power
+  moved by 0.20%. The gate closed at another comb position, so the decoder took ring B instead of
+  ring A and the logic's combinational power rose by 7.8%. This is quantisation of the logic's
+  activity, not an error of the solver, and the `power` row at typical moved by 0.08%. Nothing was
+  changed.
+- **`make sim` failed on a fresh clone and still exited 0.** It built the logic but not the ring
+  core's GDS that the configuration's layout key names, and its output went through `grep`, which
+  hid the status. `make crossed` ignored every failure. Every target now builds what it uses, and
+  the Makefile runs each recipe under `pipefail`.
 - **Loose reltol moved the code truth.** The whole-IP decks ran at reltol 3e-4 with no recorded
   comparison. Side by side with 1e-4, `adc_wake` at typical gave the same code, but its code truth
   moved from 0.45 to 0.67 LSB, more than a tenth of its margin, because the phase at the window
