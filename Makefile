@@ -59,7 +59,7 @@ layout-plot: layout
 
 # convert five DC inputs on the whole IP at typical and print the codes
 sim: setup logic layout
-	signoff sim $(CONFIG) adc_convert --corner typical --out $(BUILD)/sim | grep -E "code_|reversals|code_error|typical:"
+	signoff sim $(CONFIG) adc_convert --corner typical --out $(BUILD)/sim | grep -E "typical:|^row "
 
 # convert a -1 dBFS sine through the model from its committed parameters and print the SNDR
 CORNER ?= slow
@@ -76,7 +76,7 @@ $(RUN)/report.json: | setup logic flow layout
 
 # convert a few mV around 0 V on the extracted rings, where the two VCOs could lock
 deadband: setup logic layout
-	TISEL_LEVELS=-0.005,-0.002,-0.001,0,0.001,0.002,0.005 signoff sim $(CONFIG) adc_convert --corner typical --out $(BUILD)/deadband | grep -E "code_|typical:"
+	TISEL_LEVELS=-0.005,-0.002,-0.001,0,0.001,0.002,0.005 signoff sim $(CONFIG) adc_convert --corner typical --out $(BUILD)/deadband | grep -E "typical:|^row "
 
 # run each block's bench once at the crossed corners, outside the sign-off
 CROSSED := slow_high_supply,fast_low_supply,fast_slow_passives,slow_fast_passives
