@@ -221,42 +221,109 @@ signoff sim signoff/tisel.toml ring --corner typical --samples 0
 
 ## Run time
 
-Each run is one ngspice process on one thread, except `model`, which runs up to four ngspice
-processes side by side and then Icarus. The minutes below are the wall time of each run in the
-clean-clone `.ci/run` on commit 7d890f3, on this 8-core machine with up to 17 processes sharing it,
-so a run alone is faster.
+Each run is one ngspice process on one thread. `adc_convert` starts one process per level, as many
+at once as the machine gives it cores, and `model` runs up to four ngspice processes side by side
+and then Icarus. The whole-IP decks (`adc_wake`, `adc_convert`, `adc_restart`) set `xtrtol=7`,
+because ngspice otherwise lowers its truncation-error tolerance from 7 to 1 for the XSPICE bridges
+and d_cosim ("Reducing trtol to 1 for xspice 'A' devices" in the log) and takes about twice the
+time points. The core decks hold no XSPICE instance and run at 7 anyway. Every deck runs at reltol
+1e-4.
 
-| Bench | Simulated | Runs | Minutes each |
-|---|---|---|---|
-| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 2.0 to 3.4 |
-| `offset` (core, zero then full scale) | 52 ns | 10 samples | 3.1 to 3.5 |
-| `transfer` (core, 17 inputs) | 296 ns | 3 corners | 20.7 to 43.6 |
-| `noise` | .noise | 3 corners | under 0.1 |
-| `powerdown` (two cores) | 102.5 ns | 3 corners | 0.8 to 0.9 |
-| `adc_wake` (whole IP, one window, then the routed logic's power) | 230 ns | 3 corners | 40.4 to 54.8 |
-| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 51.9 for the five |
-| `adc_restart` (whole IP, enable dropped for a cycle) | 370 ns | typical | 51.0 |
-| `model` (block runs, the core at 17 inputs, the model in Icarus) | 120 ns of rings, three core runs of 104 to 120 ns | 3 corners | 13.4 to 22.6, with 25.8 to 42.6 CPU minutes each (printed by the bench) |
-| `logic` (Icarus) | 270 model runs | once | 0.9 |
-| `flow` (OpenSTA at slow and fast) | none | once | 0.1 |
-| `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | under 1 |
-| `coupling` (reads the extraction) | none | once | under 0.1 |
+### Whole runs
 
-Besides the sign-off, `make flow` took 9.1 minutes on 8 cores and pytest 1.3 minutes. The sign-off
-prints no CPU time per run, so only the total CPU time below is measured. `make test` took 105.0
-minutes, of which the sign-off of `signoff/tisel.toml` took 93.6 (its planted faults 5.9), and 579
-minutes of CPU time summed over all its processes (the `time` line that `.ci/run` prints). The
-targets are 60 minutes on 8 cores and 300 CPU minutes, so both are open. At commit 07e956a, before
-the model, the flow and the logic bench, the figures were 80.0 minutes and 471 CPU minutes. On a
-2-core machine the same runs would take well over two hours, past CI's 120 minutes. The longest path
-is `adc_restart`, which the sign-off started 34 minutes into the run, and the `model` bench's core
-runs repeat what `transfer` simulates, because benches share no results.
+`make test` must take at most 60 minutes and 300 CPU minutes on 8 cores, and at most half the CPU
+time of commit ae9ece8 on the machine where it is measured. The CPU time is the `time` line that
+`.ci/run` prints, summed over every process. Each new clean-clone run of `.ci/run` is added as a
+row.
 
-The whole IP costs about twice the core per simulated ns, because ngspice reduces the transient
-error tolerance (trtol) to 1 whenever an XSPICE instance is in the netlist, as each whole-IP log
-says ("Reducing trtol to 1 for xspice 'A' devices"). The benches keep ngspice's handling and cut
-what they simulate instead, each cut checked by reading the longer runs of the same circuit in the
-CI run of commit 7aed7eb:
+| Run | Commit | Machine | `make test` | CPU time | Sign-off of `signoff/tisel.toml` |
+|---|---|---|---|---|---|
+| clean-clone `.ci/run` at landing | 7d890f3 (benches as at ae9ece8) | 8 cores, up to 17 processes sharing it | 105.0 min | 579 min | 93.6 min, its planted faults 5.9 |
+| clean-clone `.ci/run` of the design review (D11) | ae9ece8 | 8 cores, quieter | 57 min | 301 min | |
+
+In the run of 7d890f3, `make flow` took 9.1 minutes and pytest 1.3 minutes. The `model` bench's
+core runs repeat what `transfer` simulates, because benches share no results.
+
+### Each bench
+
+The minutes in CI are the wall time of each run in the clean-clone `.ci/run` on commit 7d890f3, on
+the 8-core machine with up to 17 processes sharing it, so a run alone is faster. The CPU minutes were measured here with `signoff sim BENCH --corner C -j 1` and
+`/usr/bin/time`, one bench at a time on the tree named beside them, with up to four such runs
+and other work sharing the machine. They include `signoff sim`'s own few seconds and the post
+scripts. The same run on a quiet machine takes less CPU: the design review timed `adc_wake` at
+typical at about 0.7 times these figures.
+
+| Bench | Simulated | Runs in the sign-off | Minutes each in CI of 7d890f3 | CPU minutes each, own run | Tree of the own run |
+|---|---|---|---|---|---|
+| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 2.0 to 3.4 | 1.7 at typical | af78968 |
+| `offset` (core, zero then full scale) | 52 ns | 10 samples | 3.1 to 3.5 | 2.6 per sample | af78968 |
+| `transfer` (core, 17 inputs) | 296 ns | 3 corners | 20.7 to 43.6 | 15.8 at typical | af78968 |
+| `noise` | .noise | 3 corners | under 0.1 | under 0.1 | af78968 |
+| `powerdown` (two cores) | 102.5 ns | 3 corners | 0.8 to 0.9 | 0.5 at fast | af78968 |
+| `adc_wake` (whole IP, one window, then the routed logic's power) | 230 ns | 3 corners | 40.4 to 54.8 | 14.1 typical, 17.7 fast, 10.1 slow | 50eee9e |
+| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 51.9 for the five | 12.4 to 14.0 per level, 66.7 for the five | 14960fe |
+| `adc_restart` (whole IP, enable dropped for a cycle) | 310 ns (370 ns in CI) | typical | 51.0 | 16.9 (20.5 at 370 ns) | cd68201 |
+| `model` (block runs, the core at 17 inputs, the model in Icarus) | 120 ns of rings, three core runs of 104 to 120 ns | 3 corners | 13.4 to 22.6, with 25.8 to 42.6 CPU minutes each (printed by the bench) | not run | |
+| `logic` (Icarus) | 270 model runs | once | 0.9 | not run | |
+| `flow` (OpenSTA at slow and fast) | none | once | 0.1 | not run | |
+| `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | under 1 | not run | |
+| `coupling` (reads the extraction) | none | once | under 0.1 | not run | |
+
+The whole-IP rows ran at xtrtol 7. Outside the sign-off, `make flow` took 29.6 CPU minutes and
+10.4 minutes on 8 threads here, and 19.3 CPU minutes and 19.6 minutes on one thread, with the
+same routed database (flow inputs as at ae9ece8). pytest took 0.6 CPU minutes on commit 88bc785.
+
+These figures add up to about 222 CPU minutes for the benches of `signoff/tisel.toml` other than
+`model`, `logic` and `flow`, taking the typical figure of `ring` and `transfer` for every corner, and 126
+of them are the whole-IP runs. Before xtrtol 7 and the `adc_restart` cut, the whole-IP runs would
+have taken about 228 CPU minutes at the same load (`adc_convert` and `adc_restart` scaled by the
+ratio measured on `adc_wake` at typical, slow by the ratio of the design review). With `model` at
+its CI figures, its planted fault, `make flow` and pytest, `make test` comes to roughly 390 CPU
+minutes on this machine against about 490 before, a fifth less. That is an estimate, not the `time`
+line of a `make test`, and it is short of the half that the target asks. What remains is about a
+third in the whole-IP runs, a third in `model` and the planted fault on the transconductor (which
+reruns `model` at slow), a quarter in the core benches with their mismatch samples, and the flow.
+On a 2-core machine a run takes at least half its CPU time, which at these figures is past CI's
+120 minutes.
+
+### Transient tolerance of the whole IP
+
+Before the whole-IP decks took `xtrtol=7`, `adc_wake` was run over its full window at typical and
+at fast with both settings, four runs side by side, on the circuit of commit ae9ece8 with the bench
+measurement of commit 44630d7 (`signoff sim ... adc_wake --corner typical -j 1`, and the same
+deck with `set xtrtol=7` before `tran`). The flow and other runs shared the machine. The CPU time
+is that of `signoff sim` with all its processes, of which ngspice took all but about 5 s. The steps
+are each VCO's phase advance over the gate, read from the taps before quantisation (`steps_p`,
+`steps_n`).
+
+| Figure | Typical, trtol 1 | Typical, xtrtol 7 | Change | Fast, trtol 1 | Fast, xtrtol 7 | Change | Allowed change |
+|---|---|---|---|---|---|---|---|
+| CPU time | 1525 s | 849 s | 1.80 times less | 1774 s | 1063 s | 1.67 times less | |
+| Wall time | 27.7 min | 16.2 min | | 31.8 min | 19.9 min | | |
+| Time points | 28,465 | 13,127 | 2.17 times fewer | 33,155 | 15,679 | 2.11 times fewer | |
+| `steps_p` | 1186.670 | 1186.157 | -0.043% | 1320.231 | 1319.626 | -0.046% | 0.1% |
+| `steps_n` | 583.211 | 583.146 | -0.011% | 732.537 | 732.425 | -0.015% | 0.1% |
+| First code | 603 | 603 | 0 | 587 | 586 | -1 LSB | 1 LSB |
+| `first_error_pct` | 0.040% | 0.003% | -0.037% of full scale | 0.060% | 0.105% | +0.045% of full scale | 0.1% of full scale |
+| `code_error_lsb` | 0.67 | 0.16 | | 0.46 | 0.63 | | stays at most 1.5 |
+| `skew_ps` | 12.57 | 12.63 | +0.4% | 9.61 | 9.72 | +1.2% | 10% |
+| `analog_power_mw` | 0.932 | 0.931 | -0.10% | 1.199 | 1.201 | +0.20% | |
+| `logic_power_mw` | 0.912 | 0.911 | -0.05% | 1.173 | 1.208 | +2.93% | |
+| `power_mw` | 1.855 | 1.854 | -0.08% | 2.387 | 2.424 | +1.54% | 1% |
+
+Every figure stayed within its allowed change except the total power at fast. There the analog
+power moved by 0.20% and the logic's registers by 0.1%, and the rest came from the logic's
+combinational part (+7.8%). At xtrtol 7, VCO P's gate closed at comb position 1 instead of 2, so its
+ring A counter was not trusted and the code came from ring B, which exercises other gates. Like the
+code, the logic's power over one window follows the latched positions, and a shift of a fraction of
+a step can move it by a few percent. The `power` row is held at typical, where the total moved by
+0.08%. The code truth is a quantisation residue that moves with any change of time step, so it
+only has to stay within its row.
+
+### Cuts
+
+Each bench simulates only what its figures need, and each cut was checked side by side against the
+longer run of the same circuit. The first four were read from the CI run of commit 7aed7eb.
 
 | Bench | Cut | Figures moved by |
 |---|---|---|
@@ -264,16 +331,23 @@ CI run of commit 7aed7eb:
 | `transfer` | 20 to 16 ns per input, read after 6 ns instead of 10 | INL by at most 0.065% of full scale, span by at most 0.5 MHz |
 | `offset` | full scale then zero, 60 ns, to zero then full scale, 52 ns | zero-input difference frequency by at most 0.015 MHz in two samples |
 | `adc_wake` | two windows, 430 ns, to one, 230 ns | settled code from the last 40 ns of the first window within 0.04 steps of the second window's tap advance, power within 0.4% |
+| `adc_wake`, `adc_convert`, `adc_restart` | trtol 1 to 7 (`xtrtol=7`) | see the table above |
+| `adc_restart` | enable dropped in cycle 9 of the first window, 370 ns, to cycle 3, 310 ns | steps over the window after the restart by 0.007 steps, code 300 in both, code truth 0.592 and 0.597 LSB, CPU from 1227 s to 1017 s |
 
 At slow the 16 ns transfer gave 0.098% INL and 320.2 MHz of span against 0.112% and 320.5 MHz with
-20 ns steps.
+20 ns steps. The `adc_restart` pair ran at typical at xtrtol 7 on commit 50eee9e, side by side.
 
 The whole-IP decks ran at reltol 3e-4 until commit 6a595e8. Side by side with the configuration's
 1e-4, `adc_wake` at typical gave the same code (603), a first-window error of 0.040% against 0.024%
 and code truth of 0.67 against 0.45 LSB. The code truth moved by more than a tenth of its margin, so
-every bench now runs at 1e-4, which costs the whole-IP runs about half as much CPU again.
-`make sim` starts the same five processes as `adc_convert`. Run on commit 2941679, at reltol 3e-4
-and with one other run sharing the machine, it printed the five codes after 19.0 minutes, with 92
-CPU minutes in all, against a target of 15 minutes (open). Each level is one window of the whole
-IP, about 18 minutes of CPU at 3e-4 and half as much again at 1e-4, so running the levels side by
-side cannot meet the target.
+every bench runs at 1e-4.
+
+### make sim
+
+`make sim` runs the five levels of `adc_convert`, as many at once as it has cores. On a fresh clone
+of commit 14960fe with nothing built, given three cores (`taskset -c 0-2 make sim`) while other
+runs shared the machine, it built the Python packages, the logic and the ring core's GDS, ran the
+levels in two rounds and exited 0 after 29.1 minutes and 68 CPU minutes. It printed codes -603,
+-301, 0, 301 and 604, no reversal and 0.82 LSB of code truth. Each level took 12.4 to 14.0 CPU
+minutes, so with five free cores the levels take about 14 minutes and `make sim` about 15, at its
+15-minute target.
