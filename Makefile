@@ -1,6 +1,7 @@
 # tisel build, simulation and sign-off
 
 CONFIG := signoff/tisel.toml
+SIGNOFF_FLAGS ?=
 BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
@@ -72,7 +73,7 @@ plots: setup $(RUN)/report.json
 	$(PYTHON) -m measurement.datasheet_plots $(RUN)
 
 $(RUN)/report.json: | setup logic flow layout
-	signoff run $(CONFIG) --out $(RUN)
+	signoff run $(CONFIG) --out $(RUN) $(SIGNOFF_FLAGS)
 
 # convert a few mV around 0 V on the extracted rings, where the two VCOs could lock
 deadband: setup logic layout
@@ -92,7 +93,6 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations are run even when the first fails, and the target fails if either did.
-SIGNOFF_FLAGS ?=
 signoff: setup logic flow layout
 	status=0; \
 	signoff run $(CONFIG) $(SIGNOFF_FLAGS) || status=1; \
