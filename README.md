@@ -194,7 +194,8 @@ make test      # pytest, then signoff run on both configurations
 
 Each target first builds what it uses: the Python packages in `build/venv` (`make setup`),
 `tisel_ctrl` compiled for d_cosim and checked in Yosys (`make logic`), the ring core's GDS
-(`make layout`) and, for the sign-off, the routed logic (`make flow`, about 10 minutes on 8 cores).
+(`make layout`) and, for the sign-off, the routed logic (`make flow`, about 11 minutes on two
+threads).
 Every target exits non-zero when one of its runs fails, and `make sim` also when a row that it
 judges is missed. On a machine with fewer cores, `make test SIGNOFF_FLAGS="-j 2"` holds the
 sign-off to two runs at a time.
@@ -269,17 +270,23 @@ typical at about 0.7 times these figures.
 | `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | under 1 | not run | |
 | `coupling` (reads the extraction) | none | once | under 0.1 | not run | |
 
-The whole-IP rows ran at xtrtol 7. Outside the sign-off, `make flow` took 29.6 CPU minutes and
-10.4 minutes on 8 threads here, and 19.3 CPU minutes and 19.6 minutes on one thread, with the
-same routed database (flow inputs as at ae9ece8). pytest took 0.6 CPU minutes on commit 88bc785.
+The whole-IP rows ran at xtrtol 7. Outside the sign-off, the flow (inputs as at ae9ece8) took the
+times below, and every thread count gave the same routed database, so `make flow` runs it on two
+threads. pytest took 0.6 CPU minutes on commit 88bc785.
+
+| Flow threads | CPU minutes | Minutes |
+|---|---|---|
+| 8 | 29.6 | 10.4 |
+| 2 | 18.0 | 10.8 |
+| 1 | 19.3 | 19.6 |
 
 These figures add up to about 222 CPU minutes for the benches of `signoff/tisel.toml` other than
 `model`, `logic` and `flow`, taking the typical figure of `ring` and `transfer` for every corner, and 126
 of them are the whole-IP runs. Before xtrtol 7 and the `adc_restart` cut, the whole-IP runs would
 have taken about 228 CPU minutes at the same load (`adc_convert` and `adc_restart` scaled by the
 ratio measured on `adc_wake` at typical, slow by the ratio of the design review). With `model` at
-its CI figures, its planted fault, `make flow` and pytest, `make test` comes to roughly 390 CPU
-minutes on this machine against about 490 before, a fifth less. That is an estimate, not the `time`
+its CI figures, its planted fault, `make flow` on two threads and pytest, `make test` comes to
+roughly 380 CPU minutes on this machine against about 490 before, a fifth less. That is an estimate, not the `time`
 line of a `make test`, and it is short of the half that the target asks. What remains is about a
 third in the whole-IP runs, a third in `model` and the planted fault on the transconductor (which
 reruns `model` at slow), a quarter in the core benches with their mismatch samples, and the flow.
