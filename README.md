@@ -256,11 +256,11 @@ typical at about 0.7 times these figures.
 
 | Bench | Simulated | Runs in the sign-off | Minutes each in CI of 7d890f3 | CPU minutes each, own run | Tree of the own run |
 |---|---|---|---|---|---|
-| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 2.0 to 3.4 | 1.7 at typical | af78968 |
+| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 2.0 to 3.4 | 1.7 typical, 1.3 slow, 2.3 fast, 1.8 per sample | 161c91c |
 | `offset` (core, zero then full scale) | 52 ns | 10 samples | 3.1 to 3.5 | 2.6 per sample | af78968 |
-| `transfer` (core, 17 inputs) | 296 ns | 3 corners | 20.7 to 43.6 | 15.8 at typical | af78968 |
+| `transfer` (core, 17 inputs) | 296 ns | 3 corners | 20.7 to 43.6 | 15.8 typical, 12.4 slow, 19.4 fast | af78968 and 161c91c |
 | `noise` | .noise | 3 corners | under 0.1 | under 0.1 | af78968 |
-| `powerdown` (two cores) | 102.5 ns | 3 corners | 0.8 to 0.9 | 0.5 at fast | af78968 |
+| `powerdown` (two cores) | 102.5 ns | 3 corners | 0.8 to 0.9 | 0.5 at each corner | af78968 and 161c91c |
 | `adc_wake` (whole IP, one window, then the routed logic's power) | 230 ns | 3 corners | 40.4 to 54.8 | 14.1 typical, 17.7 fast, 10.1 slow | 50eee9e |
 | `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 51.9 for the five | 12.4 to 14.0 per level, 66.7 for the five | 14960fe |
 | `adc_restart` (whole IP, enable dropped for a cycle) | 310 ns (370 ns in CI) | typical | 51.0 | 16.9 (20.5 at 370 ns) | cd68201 |
@@ -280,9 +280,8 @@ threads. pytest took 0.6 CPU minutes on commit 88bc785.
 | 2 | 18.0 | 10.8 |
 | 1 | 19.3 | 19.6 |
 
-These figures add up to about 222 CPU minutes for the benches of `signoff/tisel.toml` other than
-`model`, `logic` and `flow`, taking the typical figure of `ring` and `transfer` for every corner, and 126
-of them are the whole-IP runs. Before xtrtol 7 and the `adc_restart` cut, the whole-IP runs would
+These figures add up to about 224 CPU minutes for the benches of `signoff/tisel.toml` other than
+`model`, `logic` and `flow`, and 126 of them are the whole-IP runs. Before xtrtol 7 and the `adc_restart` cut, the whole-IP runs would
 have taken about 228 CPU minutes at the same load (`adc_convert` and `adc_restart` scaled by the
 ratio measured on `adc_wake` at typical, slow by the ratio of the design review). With `model` at
 its CI figures, its planted fault, `make flow` on two threads and pytest, `make test` comes to
