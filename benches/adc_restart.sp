@@ -41,9 +41,9 @@ save v(vdda) v(vddd) v(enable) v(srcp) v(srcn) i(vsa) i(vsd) i(vib)
 + v(xtop.xcore.dp_b0) v(xtop.xcore.dp_b1) v(xtop.xcore.dp_b2) v(xtop.xcore.dp_b3) v(xtop.xcore.dp_b4)
 + v(xtop.xcore.dn_a0) v(xtop.xcore.dn_a1) v(xtop.xcore.dn_a2) v(xtop.xcore.dn_a3) v(xtop.xcore.dn_a4)
 + v(xtop.xcore.dn_b0) v(xtop.xcore.dn_b1) v(xtop.xcore.dn_b2) v(xtop.xcore.dn_b3) v(xtop.xcore.dn_b4)
-* ngspice lowers trtol to 1 for any XSPICE instance, which doubles the time points. Keep it
-* at 7, as in the core benches.
-set xtrtol=7
+* ngspice lowers trtol to 1 for any XSPICE instance, which doubles the time points. Raise it
+* to 3, the largest value at which the crossing tap buffer's steps and codes hold against 1.
+set xtrtol=3
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples.
 tran 10p 310n 0 50p uic

@@ -41,9 +41,9 @@ save v(vdda) v(vddd) v(enable) v(srcp) v(srcn) i(vsa) i(vsd) i(vib)
 + @n.xtop.xcore.xgm.xsink_p.nsg13_lv_nmos[ids] @n.xtop.xcore.xgm.xsink_n.nsg13_lv_nmos[ids]
 + @n.xtop.xcore.xgm.xdiode_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xgm.xdiode_n.nsg13_lv_pmos[ids]
 + @n.xtop.xcore.xgm.xout_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xgm.xout_n.nsg13_lv_pmos[ids]
-* ngspice lowers trtol to 1 for any XSPICE instance, which doubles the time points. Keep it
-* at 7, as in the core benches.
-set xtrtol=7
+* ngspice lowers trtol to 1 for any XSPICE instance, which doubles the time points. Raise it
+* to 3, the largest value at which the crossing tap buffer's steps and codes hold against 1.
+set xtrtol=3
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples.
 * The run stops once the first window's code is out, because the settled code is read

@@ -233,10 +233,11 @@ signoff sim signoff/tisel.toml ring --corner typical --samples 0
 
 Each run is one ngspice process on one thread. `adc_convert` starts one process per level, as many
 at once as the machine gives it cores, and `model` runs up to four ngspice processes side by side
-and then Icarus. The whole-IP decks (`adc_wake`, `adc_convert`, `adc_restart`) set `xtrtol=7`,
+and then Icarus. The whole-IP decks (`adc_wake`, `adc_convert`, `adc_restart`) set `xtrtol=3`,
 because ngspice otherwise lowers its truncation-error tolerance from 7 to 1 for the XSPICE bridges
-and d_cosim ("Reducing trtol to 1 for xspice 'A' devices" in the log) and takes about twice the
-time points. The core decks hold no XSPICE instance and run at 7 anyway. Every deck runs at reltol
+and d_cosim ("Reducing trtol to 1 for xspice 'A' devices" in the log) and takes about 1.5 times the
+time points. At 7, the value of the core decks, which hold no XSPICE instance, the crossing tap
+buffer's steps and codes moved too far (see below). Every deck runs at reltol
 1e-4.
 
 ### Whole runs
@@ -303,7 +304,7 @@ On a 2-core machine a run takes at least half its CPU time, which at these figur
 
 ### Transient tolerance of the whole IP
 
-Before the whole-IP decks took `xtrtol=7`, `adc_wake` was run over its full window at typical and
+The first comparison ran on the single-ended tap buffer. `adc_wake` was run over its full window at typical and
 at fast with both settings, four runs side by side, on the circuit of commit ae9ece8 with the bench
 measurement of commit 44630d7 (`signoff sim ... adc_wake --corner typical -j 1`, and the same
 deck with `set xtrtol=7` before `tran`). The flow and other runs shared the machine. The CPU time
@@ -335,6 +336,26 @@ a step can move it by a few percent. The `power` row is held at typical, where t
 0.08%. The code truth is a quantisation residue that moves with any change of time step, so it
 only has to stay within its row.
 
+The comparison was repeated on the crossing tap buffer (circuit of commit 1ef198d with the benches
+of commit d58ec8a, merged as c0bcc1d), at typical with trtol 1 and xtrtol 2, 3 and 7, and at fast
+with trtol 1 and xtrtol 3 and 7, up to five runs side by side. There xtrtol 7 no longer holds:
+at typical VCO P's steps moved by 0.116% and the code by 2 LSB, and at fast the code moved by 2 LSB
+and the power by 1.0%. xtrtol 3 holds every figure at both corners, so the whole-IP decks set
+`xtrtol=3`.
+
+| Figure | Typical, trtol 1 | xtrtol 2 | xtrtol 3 | xtrtol 7 | Fast, trtol 1 | xtrtol 3 | xtrtol 7 | Allowed change |
+|---|---|---|---|---|---|---|---|---|
+| CPU time | 1229 s | 990 s | 863 s | 671 s | 1344 s | 1007 s | 773 s | |
+| Time points | 23,294 | 17,966 | 15,288 | 10,643 | 27,532 | 18,397 | 12,993 | |
+| `steps_p` | 1296.6 | -0.023% | -0.046% | -0.116% | 1424.9 | -0.028% | -0.084% | 0.1% |
+| `steps_n` | 621.36 | -0.005% | -0.006% | -0.021% | 776.29 | -0.005% | -0.019% | 0.1% |
+| First code | 676 | -1 | -1 | -2 | 648 | -1 | -2 | 1 LSB |
+| `first_error_pct` | 0.053% | 0.002% | 0.022% | 0.008% | 0.048% | 0.096% | 0.117% | 0.1% of full scale |
+| `code_error_lsb` | 0.41 | 0.33 | 0.32 | 0.23 | 0.70 | 0.75 | 0.86 | stays at most 1.5 |
+| `skew_ps` | 13.21 | +0.2% | -0.1% | -0.9% | 9.96 | -0.3% | +1.0% | 10% |
+| `analog_power_mw` | 1.020 | -0.02% | +0.03% | +0.04% | 1.506 | +0.03% | +0.05% | |
+| `power_mw` | 1.965 | +0.63% | +0.36% | -0.22% | 2.790 | +0.13% | +1.01% | 1% |
+
 ### Cuts
 
 Each bench simulates only what its figures need, and each cut was checked side by side against the
@@ -346,7 +367,7 @@ longer run of the same circuit. The first four were read from the CI run of comm
 | `transfer` | 20 to 16 ns per input, read after 6 ns instead of 10 | INL by at most 0.065% of full scale, span by at most 0.5 MHz |
 | `offset` | full scale then zero, 60 ns, to zero then full scale, 52 ns | zero-input difference frequency by at most 0.015 MHz in two samples |
 | `adc_wake` | two windows, 430 ns, to one, 230 ns | settled code from the last 40 ns of the first window within 0.04 steps of the second window's tap advance, power within 0.4% |
-| `adc_wake`, `adc_convert`, `adc_restart` | trtol 1 to 7 (`xtrtol=7`) | see the table above |
+| `adc_wake`, `adc_convert`, `adc_restart` | trtol 1 to 3 (`xtrtol=3`) | see the tables above |
 | `adc_restart` | enable dropped in cycle 9 of the first window, 370 ns, to cycle 3, 310 ns | steps over the window after the restart by 0.007 steps, code 300 in both, code truth 0.592 and 0.597 LSB, CPU from 1227 s to 1017 s |
 
 At slow the 16 ns transfer gave 0.098% INL and 320.2 MHz of span against 0.112% and 320.5 MHz with
