@@ -208,18 +208,39 @@ for none), and the bench or test of this project that covers it.
        reading of the longer runs of the same circuit (README, run time). ``adc_convert`` runs its
        five levels side by side, and the logic is simulated only in the whole-IP benches.
      - The run-time table in the README.
+   * - D10
+     - Read at the single-ended tap buffers' outputs, the worst step of the 10 mismatch samples ran
+       from 11.8 to 27.7%, while the same ring nodes read where A_k crosses B_k gave 2.6 to 7.0%.
+       The rings are even, and the single-ended read spread the steps.
+     - blocker
+     - ``tisel_buf`` compares each ring node with its partner in the other ring (a PMOS pair with
+       an NMOS mirror, on vdda) and restores to vdda, with its own bias line (``tisel_bias``).
+       The ``phase_step_mismatch`` row is still unmet with it, because the buffer's own delay
+       spreads more than the single-ended one's (design failures, rings and tap buffers).
+     - ``ring`` in its 10 samples and at every corner prints ``step_error_pct`` at the latch
+       inputs and ``crossing_step_error_pct`` at the ring crossings. ``transfer`` at slow prints
+       ``span_mhz``.
    * - D11
      - The whole IP cost twice the core per simulated ns, because ngspice lowers trtol from 7 to 1
        whenever an XSPICE instance is in the netlist.
      - major
-     - The whole-IP decks set ``xtrtol=7``, after a full-window ``adc_wake`` at typical and fast
-       at both settings side by side.
-     - The xtrtol comparison in the README (run time).
+     - The whole-IP decks set ``xtrtol=3``. xtrtol 7 held on the single-ended buffer, but on the
+       crossing buffer it moved VCO P's steps by 0.116% and the code by 2 LSB at typical, while 3
+       held every figure at typical and fast.
+     - The xtrtol comparisons in the README (run time).
+   * - E1
+     - Five crossing buffers that use both output edges put half the comb on rising edges, which
+       the dividers, the ripple counters and the falling-edge decoder cannot use, and on the
+       latch's rising-input aperture.
+     - blocker
+     - Ten buffers per VCO, A_k against B_k for A_k's fall and B_k against A_k for B_k's fall, so
+       every comb position is a falling edge through the same circuit.
+     - ``ring`` reads falling edges only and checks their comb order at every corner.
    * - E5
      - Judging xtrtol by the code alone leaves out the steps before quantisation, fast (the
        smallest steps) and the gate-to-sample skew, and one LSB flips by chance.
      - moderate
      - Steps over the gate from the taps within 0.1%, the code within one LSB, the first-window
        error within 0.1% of full scale, ``skew_ps`` within 10% and power within 1%, at typical
-       and fast. The comparison is repeated once the crossing tap buffer is in.
-     - ``adc_wake`` prints ``steps_p`` and ``steps_n``. The xtrtol comparison in the README.
+       and fast, on the single-ended buffer and again on the crossing buffer.
+     - ``adc_wake`` prints ``steps_p`` and ``steps_n``. The xtrtol comparisons in the README.

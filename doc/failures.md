@@ -106,7 +106,10 @@ they were met.
      9 and 10. Read from the same runs' waveforms over 25 to 36 ns, the worst step at the latch
      inputs was 13.7% to 34.1% on VCO P and 25.8% to 92.3% on VCO N, while at the crossings it was
      2.2% to 6.2% on VCO P and 2.8% to 6.8% on VCO N. This is worse than attempt 2, see the entry on
-     the crossing buffer's mismatch.
+     the crossing buffer's mismatch. Two earlier sizings of the crossing buffer had been run in the
+     same 10 samples at typical: the one of commit 20a4e90 (output capped below its inverter's trip)
+     stopped in every sample with comb edges out of order, and one with the mirror diode on the
+     tap's side read no comb edge at the nominal corner and at most 10 edges in each sample.
 
   The rings are not the cause. Read where A_k crosses B_k, the worst step of each of the 10
   samples is 2.6% to 7.0% on both VCOs, while the same nodes read at half their own ring supply
