@@ -1,5 +1,6 @@
 # Model conversions in Icarus
 
+import os
 import re
 import subprocess
 import sys
@@ -37,6 +38,30 @@ def start(program, folder, parameters, arguments):
     return process
 
 
+def limit():
+    """How many vvp runs may go at once: all of them, or TISEL_PROCESSES where it is set."""
+    text = os.environ.get("TISEL_PROCESSES", "").strip()
+    if not text:
+        return None
+    if not text.isdigit() or int(text) < 1:
+        raise MeasurementError(f"TISEL_PROCESSES must be a positive whole number, not {text!r}")
+    return int(text)
+
+
+def run_all(program, parameters, jobs):
+    """Run (folder, arguments, expected) jobs, at most limit() at once, and return their rows in order."""
+    most = limit() or len(jobs)
+    running, rows = [], [None] * len(jobs)
+    for index, (place, arguments, expected) in enumerate(jobs):
+        if len(running) == most:
+            first, process, where, count = running.pop(0)
+            rows[first] = finish(process, where, count)
+        running.append((index, start(program, place, parameters, arguments), place, expected))
+    for first, process, where, count in running:
+        rows[first] = finish(process, where, count)
+    return rows
+
+
 def finish(process, folder, expected):
     """Wait for a run and read its codes as (label, code) rows; a failed or short run fails."""
     process.wait()
@@ -63,26 +88,36 @@ def read_rows(path, columns):
     return rows
 
 
-def levels(program, folder, parameters, inputs, windows, phases=False, parts=1):
-    """Mean code at each DC input over windows windows, and the phase log if asked for.
+def level_jobs(folder, inputs, windows, phases=False, parts=1):
+    """Runs for the mean code at each DC input over windows windows, and how to read their rows.
 
     The inputs are split into parts runs side by side; the phase log is kept for one run only."""
     inputs = np.asarray(inputs, dtype=float)
     if phases and parts != 1:
         raise MeasurementError("the phase log needs the levels in one run")
-    runs = []
+    jobs, counts = [], []
     for part, chosen in enumerate(np.array_split(inputs, parts)):
         place = folder / f"part_{part}" if parts > 1 else folder
         place.mkdir(parents=True, exist_ok=True)
         (place / "levels.txt").write_text("".join(f"{volts:.6f}\n" for volts in chosen))
         arguments = ["+levels=levels.txt", f"+windows={windows}"] + (["+phases=phases.txt"] if phases else [])
-        runs.append((start(program, place, parameters, arguments), place, chosen.size))
+        jobs.append((place, arguments, windows * chosen.size))
+        counts.append(chosen.size)
         print(f"model: {chosen.size} DC inputs, {windows} windows each, in {place}", file=sys.stderr)
-    means = []
-    for process, place, count in runs:
-        rows = finish(process, place, windows * count)
-        means += [rows[rows[:, 0] == index, 1].mean() for index in range(count)]
-    return np.array(means), (read_rows(folder / "phases.txt", 4) if phases else None)
+
+    def means(found):
+        values = []
+        for rows, count in zip(found, counts):
+            values += [rows[rows[:, 0] == index, 1].mean() for index in range(count)]
+        return np.array(values), (read_rows(folder / "phases.txt", 4) if phases else None)
+
+    return jobs, means
+
+
+def levels(program, folder, parameters, inputs, windows, phases=False, parts=1):
+    """Mean code at each DC input over windows windows, and the phase log if asked for."""
+    jobs, means = level_jobs(folder, inputs, windows, phases, parts)
+    return means(run_all(program, parameters, jobs))
 
 
 def frequencies(log, count):
@@ -100,16 +135,22 @@ def frequencies(log, count):
     return found
 
 
-def sine(program, folder, parameters, amplitude, frequency, windows, parts):
-    """Codes of a sine, converted as parts consecutive stretches side by side."""
+def sine_jobs(folder, amplitude, frequency, windows, parts):
+    """Runs for the codes of a sine, converted as parts consecutive stretches side by side."""
     if windows % parts:
         raise MeasurementError(f"{windows} windows do not split into {parts} parts")
     length = windows // parts
-    runs = []
+    jobs = []
     for part in range(parts):
         place = folder / f"part_{part}"
         arguments = [f"+amplitude={amplitude:.9g}", f"+frequency={frequency:.9g}", f"+windows={length}",
                      f"+first={part * length}"]
-        runs.append((start(program, place, parameters, arguments), place))
+        jobs.append((place, arguments, length))
         print(f"model: sine windows {part * length} to {(part + 1) * length - 1} in {place}", file=sys.stderr)
-    return np.concatenate([finish(process, place, length)[:, 1] for process, place in runs])
+    return jobs, lambda found: np.concatenate([rows[:, 1] for rows in found])
+
+
+def sine(program, folder, parameters, amplitude, frequency, windows, parts):
+    """Codes of a sine, converted as parts consecutive stretches side by side."""
+    jobs, codes = sine_jobs(folder, amplitude, frequency, windows, parts)
+    return codes(run_all(program, parameters, jobs))

@@ -67,12 +67,16 @@ module tb_convert;
         end
     end
 
-    // Log the phase of both VCOs at each change, for the frequency at each level
+    // Log the phase of both VCOs at each change, for the frequency at each level. The logger
+    // starts only once its file is open, so a run without one never wakes on the phase.
     int phase_fd = 0;
 
-    always @(phase_p or phase_n)
-        if (phase_fd != 0 && level_index >= 0 && opened >= SKIP)
-            $fdisplay(phase_fd, "%0d %0.1f %0.9f %0.9f", level_index, $realtime, phase_p, phase_n);
+    initial begin
+        wait (phase_fd != 0);
+        forever @(phase_p or phase_n)
+            if (level_index >= 0 && opened >= SKIP)
+                $fdisplay(phase_fd, "%0d %0.1f %0.9f %0.9f", level_index, $realtime, phase_p, phase_n);
+    end
 
     // Hold a DC level for whole windows, changing it while the gate is closed
     task automatic run_levels;

@@ -183,9 +183,16 @@ module tisel_model (
     always @(count_en)
         gate <= #(gate_delay * 1e12) count_en;
 
-    // Falling edges of the counted taps A0, A2, B0, B2 (comb positions 0, 2, 5, 7), toggled once per edge
-    logic [7:0] fell = '0;
-    logic [7:0] fell_next = '0;
+    // Falling edges of the counted taps A0, A2, B0, B2 (comb positions 0, 2, 5, 7), toggled once per edge.
+    // One word per divider, because Icarus wakes every reader of a packed vector on any of its bits.
+    logic fell [8];
+    logic fell_next [8];
+
+    initial
+        for (int r = 0; r < 8; r++) begin
+            fell[r] = 1'b0;
+            fell_next[r] = 1'b0;
+        end
 
     // Load the parameters and park
     initial begin
@@ -221,7 +228,7 @@ module tisel_model (
     // held for the period at its value extrapolated to the middle of the period, so the held
     // frequency is the period's mean and the phase carries no delay that depends on the input.
     for (genvar v = 0; v < 2; v++) begin : vco
-        real  f_now, f_before, t_before, f_mid, start, now;
+        real  f_now, f_before, t_before, f_mid, start, now, moment;
         int   current;
 
         always begin
@@ -238,25 +245,26 @@ module tisel_model (
                 t_before = now;
 
                 // Place the counted falls of this period, A0 at its end
+                moment = $realtime;
                 start = theta[v] - $floor(theta[v]);
                 hold[v] = f_mid;
                 if (fall_at[v][2] > start) begin
                     fell_next[4 * v + 1] = !fell_next[4 * v + 1];
-                    fell[4 * v + 1] <= #((now + (fall_at[v][2] - start) / f_mid) * 1e12 - $realtime) fell_next[4 * v + 1];
+                    fell[4 * v + 1] <= #((now + (fall_at[v][2] - start) / f_mid) * 1e12 - moment) fell_next[4 * v + 1];
                 end
                 if (fall_at[v][5] > start) begin
                     fell_next[4 * v + 2] = !fell_next[4 * v + 2];
-                    fell[4 * v + 2] <= #((now + (fall_at[v][5] - start) / f_mid) * 1e12 - $realtime) fell_next[4 * v + 2];
+                    fell[4 * v + 2] <= #((now + (fall_at[v][5] - start) / f_mid) * 1e12 - moment) fell_next[4 * v + 2];
                 end
                 if (fall_at[v][7] > start) begin
                     fell_next[4 * v + 3] = !fell_next[4 * v + 3];
-                    fell[4 * v + 3] <= #((now + (fall_at[v][7] - start) / f_mid) * 1e12 - $realtime) fell_next[4 * v + 3];
+                    fell[4 * v + 3] <= #((now + (fall_at[v][7] - start) / f_mid) * 1e12 - moment) fell_next[4 * v + 3];
                 end
                 fell_next[4 * v] = !fell_next[4 * v];
-                fell[4 * v] <= #((now + (1.0 - start) / f_mid) * 1e12 - $realtime) fell_next[4 * v];
+                fell[4 * v] <= #((now + (1.0 - start) / f_mid) * 1e12 - moment) fell_next[4 * v];
 
                 // Sleep to the end of the period on the ideal time, so rounding to 1 ps never adds up
-                #((now + (1.0 - start) / f_mid) * 1e12 - $realtime);
+                #((now + (1.0 - start) / f_mid) * 1e12 - moment);
                 if (running && epoch == current) begin
                     theta[v] = $floor(theta[v]) + 1.0;
                     last[v] = now + (1.0 - start) / f_mid;

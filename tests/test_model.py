@@ -58,6 +58,17 @@ def test_sine_codes_follow_the_input(program, tmp_path):
     assert spectrum.sndr_db(codes, 67) > 40.0
 
 
+def test_one_run_at_a_time_keeps_the_order(program, tmp_path, monkeypatch):
+    print("model: stretches run one at a time join in the same order as side by side")
+    path = tmp_path / "test.params"
+    model_fit.write_parameters(path, parameters(), ["test"])
+    together = model_run.sine(program, tmp_path / "together", path, 0.356, 67 * 5e6 / 128, 128, 2)
+    monkeypatch.setenv("TISEL_PROCESSES", "1")
+    alone = model_run.sine(program, tmp_path / "alone", path, 0.356, 67 * 5e6 / 128, 128, 2)
+    assert np.array_equal(together, alone)
+    assert not np.array_equal(together[:64], together[64:])
+
+
 def test_missing_key_stops_the_model(program, tmp_path):
     print("model: a parameter file without skew_n stops the run")
     path = tmp_path / "bad.params"

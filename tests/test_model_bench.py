@@ -74,3 +74,15 @@ def test_ring_levels_with_a_missing_level_fail(tmp_path):
     plot = ring_run(tmp_path / "rings.raw", np.linspace(50e-6, 150e-6, 5), lambda current: 5e12 * current)
     with pytest.raises(MeasurementError):
         model_bench.ring_levels(plot)
+
+
+def test_process_limit_from_the_environment(monkeypatch):
+    print("model_bench: TISEL_PROCESSES caps the runs at once, and a garbled value fails")
+    monkeypatch.delenv("TISEL_PROCESSES", raising=False)
+    assert model_bench.processes() == model_bench.PROCESSES
+    monkeypatch.setenv("TISEL_PROCESSES", "2")
+    assert model_bench.processes() == 2
+    for garbled in ("0", "two", "-1", "1.5"):
+        monkeypatch.setenv("TISEL_PROCESSES", garbled)
+        with pytest.raises(MeasurementError):
+            model_bench.processes()

@@ -108,6 +108,50 @@ def test_rise_skew(skew):
     assert model_fit.rise_skew(time, taps, 0.6, *chosen) == pytest.approx(skew, abs=1e-12)
 
 
+def crossing_taps(time, period, offsets, fall_delay, rise_delay, vdd=1.2, transition=20e-12):
+    """Ten taps read by crossing buffers, each falling at its own crossing and rising at its partner's.
+
+    The crossing of comb position p lies at p*period/10 + offsets[p]. The buffer on position p
+    compares the same two ring nodes as the one on p+5 with the inputs swapped, so its output
+    rises at the crossing of p+5."""
+    crossing = np.arange(10) * period / 10 + np.asarray(offsets)
+    taps = {}
+    for position, name in enumerate(phase.COMB):
+        fall = crossing[position] + fall_delay
+        rise = crossing[(position + 5) % 10] + (period if position >= 5 else 0.0) + rise_delay
+        cycle = np.mod(time - fall + transition / 2, period)
+        low = rise - fall
+        taps[name] = np.interp(cycle, [0, transition, low, low + transition, period], [vdd, 0, 0, vdd, vdd])
+    return taps
+
+
+def crossing_comb(period, offsets, fall_delay, rise_delay):
+    time = np.arange(0, 12 * period, 2e-12)
+    taps = crossing_taps(time, period, offsets, fall_delay, rise_delay)
+    times, positions = phase.comb_edges(time, taps, 0.6)
+    return time, taps, phase.settled(times, positions, period, 11 * period)
+
+
+OFFSETS = np.array([0, 20, -10, 0, 30, 0, -25, 10, 0, 0]) * 1e-12
+
+
+def test_step_fractions_read_at_crossing_buffers():
+    print("model_fit: step fractions of crossing buffers, every step set by one crossing")
+    period = 2e-9
+    _, _, chosen = crossing_comb(period, OFFSETS, 45e-12, 25e-12)
+    expected = np.diff(np.r_[np.arange(10) * period / 10 + OFFSETS, period + OFFSETS[0]]) / period
+    assert model_fit.step_fractions(*chosen) == pytest.approx(expected, abs=2e-4)
+
+
+@pytest.mark.parametrize("fall_delay, rise_delay", [(45e-12, 25e-12), (25e-12, 45e-12)])
+def test_rise_skew_of_crossing_buffers(fall_delay, rise_delay):
+    print(f"model_fit: rise skew of crossing buffers, fall {fall_delay * 1e12:.0f} ps, rise {rise_delay * 1e12:.0f} ps")
+
+    # The partner's crossing moves each rise by the steps in between, which cancel over a period
+    time, taps, chosen = crossing_comb(2e-9, OFFSETS, fall_delay, rise_delay)
+    assert model_fit.rise_skew(time, taps, 0.6, *chosen) == pytest.approx(rise_delay - fall_delay, abs=1e-12)
+
+
 def test_match_error_worst_in_both_orders():
     print("model_fit: worst model difference as a share of the span, wherever it lies")
     inputs = np.linspace(-0.4, 0.4, 17)
