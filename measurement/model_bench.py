@@ -16,10 +16,17 @@ from .waveform import MeasurementError, average, plateaus
 CORE = Path("netlists/tisel_core.sp")
 GM_LINE = "xgm vdda vss vinp vinn ibias en enb itail_p itail_n tisel_gm"
 INPUTS = np.round(np.arange(-0.4, 0.40001, 0.05), 3)
-GROUPS = ((0, 6), (6, 12), (12, 17))
+GROUPS = ((0, 9), (9, 17))
 RING_LEVELS = 6
 FIRST = 40e-9
 STEP = 16e-9
+
+# The ring deck drives the tails itself, so a ring starts within 10 ns of enable and settles
+# within 2 ns of a current step. Its levels are read from 3 ns in, on about 9 ns each.
+RING_FIRST = 26e-9
+RING_STEP = 13e-9
+RING_SETTLE = 3e-9
+RING_WAKE = 12e-9
 PROCESSES = 4
 
 # Fixed delays of the latch and divider paths, estimated from the kit buffers' loads; only their
@@ -39,12 +46,12 @@ SNDR_CORNERS = ("typical", "slow", "fast")
 TAPS = " ".join(f"v(xcore.d{vco}_{name})" for vco in "pn" for name in phase.COMB)
 
 
-def stair(values, scale=1.0):
-    """PWL points holding the first value for FIRST, then each next one for STEP with 1 ns ramps."""
-    points = [(0.0, values[0]), (FIRST, values[0])]
+def stair(values, scale=1.0, first=FIRST, step=STEP):
+    """PWL points holding the first value for first, then each next one for step with 1 ns ramps."""
+    points = [(0.0, values[0]), (first, values[0])]
     for index, value in enumerate(values[1:]):
-        start = FIRST + index * STEP
-        points += [(start + 1e-9, value), (start + STEP, value)]
+        start = first + index * step
+        points += [(start + 1e-9, value), (start + step, value)]
     return " ".join(f"{moment * 1e9:.3f}n {value * scale:.6g}" for moment, value in points), points[-1][0]
 
 
@@ -101,15 +108,16 @@ def ring_deck(header, netlist, root, currents):
     text = (root / CORE).read_text()
     if text.count(GM_LINE) != 1:
         raise MeasurementError(f"{CORE} must hold the line '{GM_LINE}' once")
-    rising, stop = stair(list(currents))
-    falling, _ = stair(list(currents[::-1]))
+    rising, stop = stair(list(currents), first=RING_FIRST, step=RING_STEP)
+    falling, _ = stair(list(currents[::-1]), first=RING_FIRST, step=RING_STEP)
 
     # The tails carry nothing until enable, as the transconductor's clamped outputs do
     ramp = lambda text: re.sub(r"^0\.000n (\S+) ", r"0.000n 0 5.000n 0 6.000n \1 ", text)
     sources = (f"itest_p vdda itail_p pwl({ramp(rising)})\n"
                f"itest_n vdda itail_n pwl({ramp(falling)})")
     core = text.replace(GM_LINE, sources)
-    markers = stair(list(currents), 1e4)[0], stair(list(currents[::-1]), 1e4)[0]
+    markers = (stair(list(currents), 1e4, RING_FIRST, RING_STEP)[0],
+               stair(list(currents[::-1]), 1e4, RING_FIRST, RING_STEP)[0])
     return ("* tisel model bench, rings on a tail current stair\n" + includes(header, netlist) + core
             + "\n* tail current markers, 1 V for 100 uA\n"
             + f"vmark_p mark_p 0 pwl({markers[0]})\nvmark_n mark_n 0 pwl({markers[1]})\n"
@@ -218,12 +226,12 @@ def ring_levels(plot):
     for vco in model_fit.VCOS:
         taps = {name: plot[f"v(xcore.d{vco}_{name})"] for name in phase.COMB}
         times, positions = phase.comb_edges(plot.time, taps, level)
-        steps = plateaus(plot.time, plot[f"v(mark_{vco})"], 1e-6, STEP - 2e-9)
+        steps = plateaus(plot.time, plot[f"v(mark_{vco})"], 1e-6, RING_STEP - 2e-9)
         if len(steps) != RING_LEVELS:
             raise MeasurementError(f"expected {RING_LEVELS} tail current levels of VCO {vco.upper()}, found {len(steps)}")
         rows = []
         for start, end, marker in steps:
-            start = max(start + frequencies.SETTLE, release + frequencies.WAKE)
+            start = max(start + RING_SETTLE, release + RING_WAKE)
             chosen = phase.settled(times, positions, start, end)
             rows.append({
                 "current": marker * 1e-4,

@@ -16,13 +16,20 @@ def test_stair_holds_each_level():
     assert stop == pytest.approx(72e-9)
 
 
+def test_stair_of_the_ring_deck():
+    print("model_bench: the ring deck's shorter stair")
+    text, stop = model_bench.stair([1.0, 2.0], 1e-4, 26e-9, 13e-9)
+    assert text == "0.000n 0.0001 26.000n 0.0001 27.000n 0.0002 39.000n 0.0002"
+    assert stop == pytest.approx(39e-9)
+
+
 def test_ring_deck_replaces_the_transconductor(tmp_path):
     print("model_bench: the ring deck drives both tails from current sources")
     (tmp_path / "netlists").mkdir()
     (tmp_path / "netlists/tisel_core.sp").write_text(f".subckt tisel_core a\n{model_bench.GM_LINE}\n.ends\n")
     deck = model_bench.ring_deck("h.spice", "c.spice", tmp_path, np.linspace(50e-6, 150e-6, 6))
     assert model_bench.GM_LINE not in deck
-    assert "itest_p vdda itail_p pwl(0.000n 0 5.000n 0 6.000n 5e-05 40.000n 5e-05 " in deck
+    assert "itest_p vdda itail_p pwl(0.000n 0 5.000n 0 6.000n 5e-05 26.000n 5e-05 27.000n 7e-05 39.000n 7e-05 " in deck
     assert "itest_n vdda itail_n pwl(0.000n 0 5.000n 0 6.000n 0.00015 " in deck
 
 
@@ -36,10 +43,10 @@ def test_ring_deck_without_the_transconductor_line_fails(tmp_path):
 
 def ring_run(path, currents, frequency_of, skew=0.0):
     """Taps of both VCOs on a current stair, each VCO's frequency frequency_of(current)."""
-    time = np.arange(0, 120e-9, 5e-12)
+    time = np.arange(0, model_bench.RING_FIRST + 5 * model_bench.RING_STEP, 5e-12)
     vectors = {"time": time, "v(vdda)": np.full(time.size, 1.2), "v(enable)": np.where(time > 5.05e-9, 1.2, 0.0)}
     for vco, order in (("p", currents), ("n", currents[::-1])):
-        text, _ = model_bench.stair(list(order), 1e4)
+        text, _ = model_bench.stair(list(order), 1e4, model_bench.RING_FIRST, model_bench.RING_STEP)
         words = text.split()
         moments = [float(word[:-1]) * 1e-9 for word in words[0::2]]
         marker = np.interp(time, moments, [float(word) for word in words[1::2]])
