@@ -52,6 +52,7 @@ module tisel_model (
     real skew [2];
     real start_phase [2];
     real fall_at [2][10];
+    real low_for [2][10];
     real vcm;
     real start_delay, sample_delay, gate_delay, latch_delay, divider_delay;
 
@@ -131,6 +132,11 @@ module tisel_model (
                 $fatal(1, "tisel_model: the steps of VCO %0d sum to %f, not 1", v, total);
             for (int k = 0; k < 10; k++)
                 fall_at[v][k] = fall_at[v][k] / total;
+
+            // A tap buffer compares A_k with B_k, so each tap rises where its partner five
+            // positions on falls, and stays low for the steps in between
+            for (int k = 0; k < 10; k++)
+                low_for[v][k] = k < 5 ? fall_at[v][k + 5] - fall_at[v][k] : 1.0 + fall_at[v][k - 5] - fall_at[v][k];
         end
         start_delay = value[13];
         sample_delay = value[14];
@@ -158,12 +164,12 @@ module tisel_model (
         return theta[v] + hold[v] * (now - last[v]);
     endfunction
 
-    // Level of comb tap k at phase p: low from its fall until half a period plus the skew later
+    // Level of comb tap k at phase p: low from its fall until its partner's fall plus the skew
     function logic tap_level(input int v, input int k, input real p);
         real since;
         since = p - fall_at[v][k];
         since = since - $floor(since);
-        return since >= 0.5 + skew[v] * hold[v];
+        return since >= low_for[v][k] + skew[v] * hold[v];
     endfunction
 
     task park;

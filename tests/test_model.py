@@ -1,6 +1,7 @@
 # Real-number model with tisel_ctrl in Icarus
 
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -86,3 +87,40 @@ def test_committed_parameters_are_complete(corner):
     values = model_fit.read_parameters(path)
     assert sum(values[f"step_p_{index}"] for index in range(10)) == pytest.approx(1.0, abs=1e-6)
     assert sum(values[f"step_n_{index}"] for index in range(10)) == pytest.approx(1.0, abs=1e-6)
+
+
+def tap_run(tmp_path, skew):
+    """Latched taps of VCO P at 300 phases over one period, with tap 5 falling at 0.46 of the period."""
+    values = parameters()
+    values.update({"f0_p": 5e8, "k1_p": 0.0, "k2_p": 0.0, "k3_p": 0.0, "skew_p": skew, "phase0_p": 0.0,
+                   "start_delay": 5e-9})
+    values.update({f"step_p_{index}": 0.1 for index in range(10)})
+    values.update({"step_p_4": 0.06, "step_p_5": 0.14})
+    path = tmp_path / "taps.params"
+    model_fit.write_parameters(path, values, ["test"])
+    program = tmp_path / "tb_model_taps.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "tests/logic/tb_model_taps.sv"),
+                    str(ROOT / model_run.MODEL)], check=True)
+    run = subprocess.run(["vvp", "-n", str(program), f"+model={path}"], capture_output=True, text=True,
+                         timeout=60, check=True)
+    rows = [line.split() for line in run.stdout.splitlines() if line.startswith("sample ")]
+    assert len(rows) == 300, run.stdout[-1000:]
+    fraction = np.array([float(row[1]) / 10 % 1 for row in rows])
+    bits = np.array([[int(bit) for bit in row[3][::-1]] for row in rows])
+    return fraction, bits
+
+
+@pytest.mark.parametrize("skew", [20e-12, -20e-12])
+def test_taps_rise_at_the_partner_fall(tmp_path, skew):
+    print(f"model: each tap rises where its partner falls, skew {skew * 1e12:+.0f} ps")
+    fraction, bits = tap_run(tmp_path, skew)
+
+    # A0 falls at 0 and B0 at 0.46 of the period; each rises the skew after the other falls
+    shift = skew * 5e8
+    expected_a0 = ~((fraction >= 0.0) & (fraction < 0.46 + shift))
+    expected_b0 = ~(((fraction >= 0.46) & (fraction < 1.0 + shift)) | (fraction < shift))
+    clear = (np.abs(fraction - 0.46 - shift) > 0.004) & (np.abs(fraction - 0.46) > 0.004)
+    clear &= (np.abs(fraction - shift % 1) > 0.004) & (fraction > 0.004) & (fraction < 0.996)
+    assert np.count_nonzero((fraction > 0.47) & (fraction < 0.51)) > 5
+    assert np.array_equal(bits[clear, 0].astype(bool), expected_a0[clear])
+    assert np.array_equal(bits[clear, 5].astype(bool), expected_b0[clear])

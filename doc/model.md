@@ -8,8 +8,9 @@ Each VCO's frequency is a cubic in its own input about the common mode,
 f = f0 + k1 x + k2 x^2 + k3 x^3 with x = vinp - vcm for VCO P and x = vinn - vcm for VCO N. The
 phase of each VCO is carried in periods and advanced one period at a time, from one fall of A0 to
 the next, at the frequency extrapolated to the middle of that period. Within a period the ten taps
-fall at the measured step fractions, and each tap rises half a period plus the measured skew after
-its fall. The phase runs on from window to window while `enable` is high. When `enable` falls the
+fall at the measured step fractions. Each tap rises the measured skew after its partner five comb
+positions on falls, because the tap buffers of A_k and B_k compare the same two ring nodes with
+their inputs swapped. The phase runs on from window to window while `enable` is high. When `enable` falls the
 VCOs park at their start phases, and they start again `start_delay` after it rises.
 
 The dividers toggle on each fall of A0, A2, B0 and B2 while the count gate is high, and the latches
@@ -27,7 +28,7 @@ value, `#` starts a comment, and an unknown, missing or garbled key stops the si
 | `f0_p`, `k1_p`, `k2_p`, `k3_p` | Hz, Hz/V, Hz/V^2, Hz/V^3 | cubic of VCO P in vinp |
 | `f0_n`, `k1_n`, `k2_n`, `k3_n` | as above | cubic of VCO N in vinn |
 | `step_p_0` to `step_p_9`, `step_n_0` to `step_n_9` | share of a period | step k runs from the fall of comb tap k to that of tap k+1, and the ten sum to 1 |
-| `skew_p`, `skew_n` | s | how much later a tap rises than half a period after its fall |
+| `skew_p`, `skew_n` | s | how much later a tap rises than its partner five comb positions on falls |
 | `phase0_p`, `phase0_n` | steps, 0 to 10 | phase of each VCO when it starts |
 | `start_delay` | s | from the rise of `enable` to the first in-order edge |
 | `sample_delay`, `gate_delay` | s | from `sample` to the latch aperture, and from `count_en` to the divider gate |
