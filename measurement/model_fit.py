@@ -115,20 +115,24 @@ def step_fractions(times, positions):
 
 
 def rise_skew(time, taps, level, times, positions):
-    """Mean delay of each tap's rise beyond half a period after its fall, over settled edges."""
+    """Mean delay of each tap's rise after the fall of its partner five comb positions on, over settled edges.
+
+    A tap buffer of A_k and that of B_k compare the same two ring nodes, so a tap rises where
+    its partner falls, plus the difference of the buffer's rise and fall delays."""
     period = phase.period(times, positions)
     start, end = times[0], times[-1]
     skews = []
-    for name in phase.COMB:
-        falls = crossings(time, taps[name], level, "fall")
+    for position, name in enumerate(phase.COMB):
+        partner = crossings(time, taps[phase.COMB[(position + 5) % phase.STEPS]], level, "fall")
         rises = crossings(time, taps[name], level, "rise")
-        falls = falls[(falls >= start) & (falls <= end)]
-        for fall in falls:
-            later = rises[rises > fall]
-            if later.size and later[0] - fall < period:
-                skews.append(later[0] - fall - period / 2)
+        if partner.size == 0:
+            continue
+        for rise in rises[(rises >= start) & (rises <= end)]:
+            nearest = partner[np.argmin(np.abs(partner - rise))]
+            if abs(rise - nearest) < period / 4:
+                skews.append(rise - nearest)
     if len(skews) < phase.STEPS:
-        raise MeasurementError("too few rising edges follow the settled falls")
+        raise MeasurementError("too few rising edges lie near their partners' settled falls")
     return float(np.mean(skews))
 
 
