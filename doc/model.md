@@ -48,25 +48,70 @@ parameters at its own corner from three block runs:
   which both outputs are held.
 - The core with its transconductor replaced by a stair of six tail currents into each VCO, with the
   tap buffers, latches and dividers as their loads. Each level gives the frequency, the average tail
-  voltage, the step fractions and the rise skew at the latch inputs (`dp_*`, `dn_*`).
+  voltage, the step fractions and the rise skew at the latch inputs (`dp_*`, `dn_*`). The step
+  fractions come from the falls of the ten taps in comb order, and the skew from each tap's rise
+  against its partner's fall, which is where a buffer comparing A_k with B_k switches back.
 - The tail current at each input is where the transconductor's output current meets the rings' own
   tail voltage against current. The cubic of each VCO is fitted to the rings' frequency at that
   current, on 25 mV points that lie between the 50 mV comparison inputs.
 
+The ring run drives the tails itself, so the rings run in order about 10 ns after `enable` and settle
+within 2 ns of a current step. Its first level is held for 26 ns and read from 12 ns after `enable`,
+and each further level is held for 13 ns and read from 3 ns after its step.
+
 The delays of the latch and divider paths are fixed estimates, because the decoder only needs
 their order. The bench then steps the whole core through the 17 inputs of the `transfer` bench, in
-three runs side by side, runs the model at the same inputs, and prints `match_error_pct`, the worst
-difference of fP - fN as a share of the core's span.
+two runs side by side (9 and 8 inputs) with the transfer bench's timing, runs the model at the same
+inputs, and prints `match_error_pct`, the worst difference of fP - fN as a share of the core's
+span. The core settles more slowly than the rings after an input step. Read from 8 ns after each
+step instead of 6 ns, its differential frequency at typical moves by up to 0.11% of span, and read
+from 4 ns by up to 0.26%, so the core's steps are not shortened.
+
+The bench runs at most four ngspice processes at once, and all its Icarus runs side by side. Set
+`TISEL_PROCESSES` to run fewer of either at once. It prints the CPU minutes of its ngspice runs
+(`spice_cpu_min`, split into `gm_cpu_min`, `rings_cpu_min` and `core_cpu_min`), of everything it
+started (`cpu_min`) and its wall time (`wall_min`). No deck of the bench holds an XSPICE instance,
+so ngspice keeps its truncation-error tolerance and `xtrtol` does not apply.
+
+## Bench cost
+
+The table compares the bench at typical before and after its cuts, run one process at a time
+(`TISEL_PROCESSES=1`) on the circuits of commit ae9ece8. The first run had the ring stair of 40 ns
+and five 16 ns levels and three core runs of 6, 6 and 5 inputs. The second had the ring stair
+above and two core runs.
+
+| Figure | Before | After |
+|---|---|---|
+| ngspice CPU, rings | 6.82 min | 4.55 min |
+| ngspice CPU, core at 17 inputs | 19.98 min | 17.29 min |
+| CPU of the whole bench | 29.29 min | 24.71 min |
+| `match_error_pct` | 0.1439% | 0.1301% |
+| `span_mhz` | 334.59 | 334.57 |
+| `sndr_db`, `sndr_raw_db` | 55.786, 55.481 dB | 55.769, 55.486 dB |
+
+The core's differential frequency moved by at most 0.044% of span at any input, and the model's by
+at most 0.042%. The first six inputs gave the same readings in both, because their runs were the
+same. Of the parameters, f0 moved by at most 0.007%, k1 by 0.043%, k2 by 0.057%, the step fractions
+by at most 0.09% of their value and the skews by 0.04%. Only k3 moved much (by 12% on VCO P), and
+it is small, so its term stays below 0.1 MHz over the input range. Read level by level, the rings'
+frequencies moved by at most 0.014%, their tail voltages by 0.05 mV and their skews by 0.15 ps.
 
 ## SNDR
 
-At slow the bench runs the model with `tisel_ctrl` on a -1 dBFS coherent sine near 1 MHz (bin 1637
-of 8192 windows at 5 MS/s), converted as four consecutive stretches side by side. A 64-entry table
-with linear interpolation is trained on the model's own DC transfer at 85 inputs, and maps raw codes
-to the line through the codes at -0.4 V and +0.4 V. The bench prints `sndr_db` through the table and
-`sndr_raw_db` without it.
+At every corner the bench runs the model with `tisel_ctrl` on a -1 dBFS coherent sine near 1 MHz
+(bin 1637 of 8192 windows at 5 MS/s), converted as four consecutive stretches side by side. A
+64-entry table with linear interpolation is trained on the model's own DC transfer at 85 inputs, and
+maps raw codes to the line through the codes at -0.4 V and +0.4 V. The training runs beside the
+sine, because the table is applied afterwards. The bench prints `sndr_db` through the table and
+`sndr_raw_db` without it, and the specification holds `sndr_db` at slow.
 
 `make model` (slow unless `CORNER` is given) repeats the table and sine conversion from the
-committed `model/CORNER.params` in about a minute. Those files are written by the `model` bench at
-their corner and committed by hand. The `model` bench never reads them, because it characterises its
-own corner, but the `logic` bench takes its typical figures from `model/typical.params`.
+committed `model/CORNER.params`. Confined to one core, it took 139 s of CPU on commit 54acbfa
+against 161 s before the model's events were cut, with the same codes. Its eight Icarus runs go side
+by side, so with eight free cores it takes about as long as one sine stretch of 2048 windows (about
+22 s of CPU). Most of each window goes to the model's events and to the decoders and ripple
+counters of `tisel_ctrl`, so it does not run in seconds.
+
+Those parameter files are written by the `model` bench at their corner and committed by hand. The
+`model` bench never reads them, because it characterises its own corner, but the `logic` bench
+takes its typical figures from `model/typical.params`.
