@@ -106,8 +106,9 @@ sine, because the table is applied afterwards. The bench prints `sndr_db` throug
 `sndr_raw_db` without it, and the specification holds `sndr_db` at slow.
 
 `make model` (slow unless `CORNER` is given) repeats the table and sine conversion from the
-committed `model/CORNER.params`. Confined to one core, it took 139 s of CPU on commit 54acbfa
-against 161 s before the model's events were cut, with the same codes. Its eight Icarus runs go side
+committed `model/CORNER.params`. Confined to one core at slow, it took 139 s and 116 s of CPU on
+commits 262c7f7 and faa3c0a against 161 s on commit ae9ece8, with the same codes. On this shared
+machine the same run varies by about 10%. Its eight Icarus runs go side
 by side, so with eight free cores it takes about as long as one sine stretch of 2048 windows (about
 22 s of CPU). Most of each window goes to the model's events and to the decoders and ripple
 counters of `tisel_ctrl`, so it does not run in seconds.
