@@ -152,6 +152,15 @@ def test_rise_skew_of_crossing_buffers(fall_delay, rise_delay):
     assert model_fit.rise_skew(time, taps, 0.6, *chosen) == pytest.approx(rise_delay - fall_delay, abs=1e-12)
 
 
+def test_rise_skew_without_partner_falls_fails():
+    print("model_fit: a tap whose partner never falls gives no skew")
+    time, taps, chosen = crossing_comb(2e-9, OFFSETS, 45e-12, 25e-12)
+    for name in phase.COMB:
+        taps[name] = np.full(time.size, 1.2) if name != "a0" else taps[name]
+    with pytest.raises(MeasurementError):
+        model_fit.rise_skew(time, taps, 0.6, *chosen)
+
+
 def test_match_error_worst_in_both_orders():
     print("model_fit: worst model difference as a share of the span, wherever it lies")
     inputs = np.linspace(-0.4, 0.4, 17)
