@@ -21,12 +21,12 @@ RING_LEVELS = 6
 FIRST = 40e-9
 STEP = 16e-9
 
-# The ring deck drives the tails itself, so a ring starts within 10 ns of enable and settles
-# within 2 ns of a current step. Its levels are read from 3 ns in, on about 9 ns each.
-RING_FIRST = 26e-9
-RING_STEP = 13e-9
+# The ring deck drives the tails itself, so the rings settle within 2 ns of a current step and
+# within 16 ns of enable at slow. Each level is read on 10 ns, two periods of the slowest ring.
+RING_FIRST = 31e-9
+RING_STEP = 14e-9
 RING_SETTLE = 3e-9
-RING_WAKE = 12e-9
+RING_WAKE = 16e-9
 PROCESSES = 4
 
 # Fixed delays of the latch and divider paths, estimated from the kit buffers' loads; only their

@@ -29,7 +29,7 @@ def test_ring_deck_replaces_the_transconductor(tmp_path):
     (tmp_path / "netlists/tisel_core.sp").write_text(f".subckt tisel_core a\n{model_bench.GM_LINE}\n.ends\n")
     deck = model_bench.ring_deck("h.spice", "c.spice", tmp_path, np.linspace(50e-6, 150e-6, 6))
     assert model_bench.GM_LINE not in deck
-    assert "itest_p vdda itail_p pwl(0.000n 0 5.000n 0 6.000n 5e-05 26.000n 5e-05 27.000n 7e-05 39.000n 7e-05 " in deck
+    assert "itest_p vdda itail_p pwl(0.000n 0 5.000n 0 6.000n 5e-05 31.000n 5e-05 32.000n 7e-05 45.000n 7e-05 " in deck
     assert "itest_n vdda itail_n pwl(0.000n 0 5.000n 0 6.000n 0.00015 " in deck
 
 

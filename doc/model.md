@@ -55,9 +55,10 @@ parameters at its own corner from three block runs:
   tail voltage against current. The cubic of each VCO is fitted to the rings' frequency at that
   current, on 25 mV points that lie between the 50 mV comparison inputs.
 
-The ring run drives the tails itself, so the rings run in order about 10 ns after `enable` and settle
-within 2 ns of a current step. Its first level is held for 26 ns and read from 12 ns after `enable`,
-and each further level is held for 13 ns and read from 3 ns after its step.
+The ring run drives the tails itself, so the rings settle within 2 ns of a current step, and within
+16 ns of `enable` at slow. Its first level is held for 31 ns and read from 16 ns after `enable`, and
+each further level is held for 14 ns and read from 3 ns after its step. Each reading then spans 10
+ns, at least two periods of the slowest ring (243 MHz at slow on commit ae9ece8).
 
 The delays of the latch and divider paths are fixed estimates, because the decoder only needs
 their order. The bench then steps the whole core through the 17 inputs of the `transfer` bench, in
@@ -76,9 +77,10 @@ so ngspice keeps its truncation-error tolerance and `xtrtol` does not apply.
 ## Bench cost
 
 The table compares the bench at typical before and after its cuts, run one process at a time
-(`TISEL_PROCESSES=1`) on the circuits of commit ae9ece8. The first run had the ring stair of 40 ns
-and five 16 ns levels and three core runs of 6, 6 and 5 inputs. The second had the ring stair
-above and two core runs.
+(`TISEL_PROCESSES=1`) on the circuits of commit ae9ece8. The first run had a ring stair of 40 ns and
+five 16 ns levels, read from 25 ns after `enable` and 6 ns after each step, and three core runs of
+6, 6 and 5 inputs. The second (commit 4a69259) had a ring stair of 26 ns and five 13 ns levels, read
+from 12 ns after `enable` and 3 ns after each step, and two core runs.
 
 | Figure | Before | After |
 |---|---|---|
@@ -95,6 +97,13 @@ same. Of the parameters, f0 moved by at most 0.007%, k1 by 0.043%, k2 by 0.057%,
 by at most 0.09% of their value and the skews by 0.04%. Only k3 moved much (by 12% on VCO P), and
 it is small, so its term stays below 0.1 MHz over the input range. Read level by level, the rings'
 frequencies moved by at most 0.014%, their tail voltages by 0.05 mV and their skews by 0.15 ps.
+
+A ring run at slow with the long stair showed that 12 ns after `enable` is too early there. Read
+from then, VCO P's lowest level (243 MHz) came out 0.107% fast, and an 8 ns reading held less than
+two of its periods. Read from 16 ns on 10 ns, every level of both VCOs stayed within 0.025% of the
+long stair's reading, the tail voltages within 0.06 mV and the skews within 0.05 ps, so the ring
+stair now has the timing above (101 ns in all, against 120 ns before and 91 ns in the run of the
+table).
 
 ## SNDR
 
