@@ -227,12 +227,12 @@ they were met.
 - **First A0-to-B0 delay read against the settled period.** While the transconductor wakes, the
   first periods are up to twice the settled one, so the delay looked 4.8 steps off. It is now read
   against that same A0 period.
+- **LUT worse than none at fast.** Trained on 12 windows at each DC input, the 64-entry table
+  carried its own quantisation of the mean codes, and at fast the model's SNDR with the table was
+  0.04 dB below the raw SNDR (slow gave 55.04 dB). The table is now trained on 40 windows at each
+  input, and it helps at every corner (55.23 dB at slow against 54.95 dB raw).
 - **Ring stair too short at slow.** Cut to a 26 ns first level read from 12 ns after `enable` and
   13 ns levels, which typical had passed side by side, the model bench's ring run read VCO P's
   lowest level at slow 0.107% fast, because that ring was still settling from its wake, and an 8 ns
   reading held less than two of its 243 MHz periods. The first level is now read from 16 ns after
   `enable`, and every level on 10 ns.
-- **LUT worse than none at fast.** Trained on 12 windows at each DC input, the 64-entry table
-  carried its own quantisation of the mean codes, and at fast the model's SNDR with the table was
-  0.04 dB below the raw SNDR (slow gave 55.04 dB). The table is now trained on 40 windows at each
-  input, and it helps at every corner (55.23 dB at slow against 54.95 dB raw).
