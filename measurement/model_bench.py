@@ -27,6 +27,7 @@ RING_FIRST = 31e-9
 RING_STEP = 14e-9
 RING_SETTLE = 3e-9
 RING_WAKE = 16e-9
+
 PROCESSES = 4
 
 # Fixed delays of the latch and divider paths, estimated from the kit buffers' loads; only their

@@ -129,7 +129,7 @@ def rise_skew(time, taps, level, times, positions):
             continue
         for rise in rises[(rises >= start) & (rises <= end)]:
             nearest = partner[np.argmin(np.abs(partner - rise))]
-            if abs(rise - nearest) < period / 4:
+            if abs(rise - nearest) < period / 2:
                 skews.append(rise - nearest)
     if len(skews) < phase.STEPS:
         raise MeasurementError("too few rising edges lie near their partners' settled falls")
