@@ -143,7 +143,7 @@ def test_step_fractions_read_at_crossing_buffers():
     assert model_fit.step_fractions(*chosen) == pytest.approx(expected, abs=2e-4)
 
 
-@pytest.mark.parametrize("fall_delay, rise_delay", [(45e-12, 25e-12), (25e-12, 45e-12)])
+@pytest.mark.parametrize("fall_delay, rise_delay", [(45e-12, 25e-12), (25e-12, 45e-12), (25e-12, 625e-12)])
 def test_rise_skew_of_crossing_buffers(fall_delay, rise_delay):
     print(f"model_fit: rise skew of crossing buffers, fall {fall_delay * 1e12:.0f} ps, rise {rise_delay * 1e12:.0f} ps")
 
