@@ -132,6 +132,16 @@ they were met.
   Equalising each node's load, with couplings weighted by the phase difference of the two nodes,
   left a weighted spread of 0.6% but a step error of 7.2%, so that weighting does not describe the
   steps: a coupling acts on a falling edge through what the other node does during that edge.
+- **Crossing buffer lost edges at slow near the top ring current.** In the model bench's ring run
+  at slow on commit e217b96, the tap outputs of both VCOs fell out of comb order at a tail current of
+  157.8 uA (tail node 0.91 V). A run of that deck at 135.4 and 157.8 uA with the ring nodes saved
+  gave a worst step of 6.4% at the tap outputs at 135.4 uA (0.88 V), while the ring crossings stayed
+  within 0.4% at both currents. The buffer's comparator output rests near the ring supply plus a
+  PMOS threshold, about 0.73 V there, which at 1.08 V leaves the restoring PMOS partly on, so its
+  output stopped at 0.36 V instead of going to vss. The ring run's top level lies 16% above the
+  largest current the transconductor gives at slow (135.7 uA at +0.4 V), but that operating top is
+  already in the degraded range. Open: the buffer needs more headroom at slow, and the model bench
+  has no figures at slow on this buffer.
 
 ## Counters, latches and logic
 
