@@ -140,8 +140,10 @@ they were met.
   PMOS threshold, about 0.73 V there, which at 1.08 V leaves the restoring PMOS partly on, so its
   output stopped at 0.36 V instead of going to vss. The ring run's top level lies 16% above the
   largest current the transconductor gives at slow (135.7 uA at +0.4 V), but that operating top is
-  already in the degraded range. Open: the buffer needs more headroom at slow, and the model bench
-  has no figures at slow on this buffer.
+  already in the degraded range. With the buffer of commit 380d072 (7 uA tails and a trickle on the
+  mirror) the same two-level run gave no falling edge at all at the tap outputs: the node between
+  the comparator and the output stage rose only to 0.71 V at 135.4 uA and 0.51 V at 157.8 uA. Open:
+  the buffer needs more headroom at slow, and the model bench has no figures at slow on it.
 
 ## Counters, latches and logic
 
