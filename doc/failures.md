@@ -187,8 +187,8 @@ they were met.
   mirror) the same two-level run gave no falling edge at all at the tap outputs: the node between
   the comparator and the output stage rose only to 0.71 V at 135.4 uA and 0.51 V at 157.8 uA. The
   first inverter of commit d3b9b73, which trips higher, fixed it: the model bench's ring run at slow
-  read every level in comb order, with a worst step of 8.3% at 157.8 uA and at most 1.9% from 68.0
-  to 135.4 uA.
+  read every level in comb order, with a worst step of 8.3% at 157.8 uA, 5.0% at VCO P's 45.6 uA
+  and at most 1.9% from 68.0 to 135.4 uA.
 
 ## Counters, latches and logic
 
