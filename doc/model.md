@@ -105,6 +105,26 @@ long stair's reading, the tail voltages within 0.06 mV and the skews within 0.05
 stair now has the timing above (101 ns in all, against 120 ns before and 91 ns in the run of the
 table).
 
+## Figures on the crossing tap buffer
+
+The committed `model/CORNER.params` come from the runs below, made with
+`signoff sim signoff/tisel.toml model --corner CORNER` and `TISEL_PROCESSES=1` on commit d3b9b73,
+which has the tap buffer that trips where A_k and B_k cross. CPU is that of the whole bench, one
+process at a time.
+
+| Corner | `match_error_pct` | `span_mhz` | `sndr_db` | `sndr_raw_db` | `skew_p_ps` | `step_spread_p_pct` | CPU |
+|---|---|---|---|---|---|---|---|
+| typical | 0.234% | 374.05 | 56.51 dB | 55.49 dB | 274.8 | 0.73% | 21.3 min |
+| slow | 0.309% | 352.65 | 55.94 dB | 54.74 dB | -115.5 | 3.16% | 13.6 min |
+| fast | 0.201% | 359.23 | 56.30 dB | 55.63 dB | 476.7 | 0.75% | 26.4 min |
+
+With the crossing buffer the rise skew changes with the ring current, because the buffer's rising
+output follows a slower path than its timed fall. At slow it runs from +100 ps at 45.6 uA to
+-434 ps at 157.8 uA, and at fast from 523 ps (0.21 of a period) at 58.8 uA to 463 ps (0.39 of a
+period) at 154.9 uA. The model takes the mean over the six levels. Committed by hand from the same
+runs, `make model` at slow gives the bench's 55.94 dB and 54.74 dB again. The `logic` bench, which
+reads `model/typical.params`, gave no failure and no unknown output on these parameters.
+
 ## SNDR
 
 At every corner the bench runs the model with `tisel_ctrl` on a -1 dBFS coherent sine near 1 MHz
