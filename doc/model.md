@@ -121,8 +121,8 @@ process at a time.
 With the crossing buffer the rise skew changes with the ring current, because the buffer's rising
 output follows a slower path than its timed fall. At slow it runs from +100 ps at 45.6 uA to
 -434 ps at 157.8 uA, and at fast from 523 ps (0.21 of a period) at 58.8 uA to 463 ps (0.39 of a
-period) at 154.9 uA. The model takes the mean over the six levels. Committed by hand from the same
-runs, `make model` at slow gives the bench's 55.94 dB and 54.74 dB again. The `logic` bench, which
+period) at 154.9 uA. The model takes the mean over the six levels. From the committed `model/slow.params`,
+`make model` gives the bench's 55.94 dB and 54.74 dB again. The `logic` bench, which
 reads `model/typical.params`, gave no failure and no unknown output on these parameters.
 
 ## SNDR
