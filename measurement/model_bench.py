@@ -16,10 +16,18 @@ from .waveform import MeasurementError, average, plateaus
 CORE = Path("netlists/tisel_core.sp")
 GM_LINE = "xgm vdda vss vinp vinn ibias en enb itail_p itail_n tisel_gm"
 INPUTS = np.round(np.arange(-0.4, 0.40001, 0.05), 3)
-GROUPS = ((0, 6), (6, 12), (12, 17))
+GROUPS = ((0, 9), (9, 17))
 RING_LEVELS = 6
 FIRST = 40e-9
 STEP = 16e-9
+
+# The ring deck drives the tails itself, so the rings settle within 2 ns of a current step and
+# within 16 ns of enable at slow. Each level is read on 10 ns, two periods of the slowest ring.
+RING_FIRST = 31e-9
+RING_STEP = 14e-9
+RING_SETTLE = 3e-9
+RING_WAKE = 16e-9
+
 PROCESSES = 4
 
 # Fixed delays of the latch and divider paths, estimated from the kit buffers' loads; only their
@@ -39,12 +47,12 @@ SNDR_CORNERS = ("typical", "slow", "fast")
 TAPS = " ".join(f"v(xcore.d{vco}_{name})" for vco in "pn" for name in phase.COMB)
 
 
-def stair(values, scale=1.0):
-    """PWL points holding the first value for FIRST, then each next one for STEP with 1 ns ramps."""
-    points = [(0.0, values[0]), (FIRST, values[0])]
+def stair(values, scale=1.0, first=FIRST, step=STEP):
+    """PWL points holding the first value for first, then each next one for step with 1 ns ramps."""
+    points = [(0.0, values[0]), (first, values[0])]
     for index, value in enumerate(values[1:]):
-        start = FIRST + index * STEP
-        points += [(start + 1e-9, value), (start + STEP, value)]
+        start = first + index * step
+        points += [(start + 1e-9, value), (start + step, value)]
     return " ".join(f"{moment * 1e9:.3f}n {value * scale:.6g}" for moment, value in points), points[-1][0]
 
 
@@ -101,15 +109,16 @@ def ring_deck(header, netlist, root, currents):
     text = (root / CORE).read_text()
     if text.count(GM_LINE) != 1:
         raise MeasurementError(f"{CORE} must hold the line '{GM_LINE}' once")
-    rising, stop = stair(list(currents))
-    falling, _ = stair(list(currents[::-1]))
+    rising, stop = stair(list(currents), first=RING_FIRST, step=RING_STEP)
+    falling, _ = stair(list(currents[::-1]), first=RING_FIRST, step=RING_STEP)
 
     # The tails carry nothing until enable, as the transconductor's clamped outputs do
     ramp = lambda text: re.sub(r"^0\.000n (\S+) ", r"0.000n 0 5.000n 0 6.000n \1 ", text)
     sources = (f"itest_p vdda itail_p pwl({ramp(rising)})\n"
                f"itest_n vdda itail_n pwl({ramp(falling)})")
     core = text.replace(GM_LINE, sources)
-    markers = stair(list(currents), 1e4)[0], stair(list(currents[::-1]), 1e4)[0]
+    markers = (stair(list(currents), 1e4, RING_FIRST, RING_STEP)[0],
+               stair(list(currents[::-1]), 1e4, RING_FIRST, RING_STEP)[0])
     return ("* tisel model bench, rings on a tail current stair\n" + includes(header, netlist) + core
             + "\n* tail current markers, 1 V for 100 uA\n"
             + f"vmark_p mark_p 0 pwl({markers[0]})\nvmark_n mark_n 0 pwl({markers[1]})\n"
@@ -167,12 +176,20 @@ def check_log(place, raw):
     return True
 
 
+def processes():
+    """How many ngspice runs may go at once: PROCESSES, or TISEL_PROCESSES where it is set."""
+    return model_run.limit() or PROCESSES
+
+
 def run_decks(folder, decks):
-    """Run ngspice decks, at most PROCESSES at once, each in its own folder; fail if any fails."""
+    """Run ngspice decks, at most processes() at once, each in its own folder; fail if any fails.
+
+    Returns the CPU seconds of each run."""
     waiting = list(decks.items())
-    running, failed, cpu = [], [], 0.0
+    running, failed, seconds = [], [], {}
+    limit = processes()
     while waiting or running:
-        while waiting and len(running) < PROCESSES:
+        while waiting and len(running) < limit:
             name, (text, raw) = waiting.pop(0)
             place = folder / name
             place.mkdir(parents=True, exist_ok=True)
@@ -185,14 +202,21 @@ def run_decks(folder, decks):
         time.sleep(1)
         for entry in list(running):
             name, raw, process = entry
-            if process.poll() is None:
+
+            # Reap the run here rather than through poll, so its own CPU time is known
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid == 0:
                 continue
+            process.returncode = os.waitstatus_to_exitcode(status)
+            seconds[name] = usage.ru_utime + usage.ru_stime
             running.remove(entry)
             if process.returncode != 0 or not check_log(folder / name, raw):
                 failed.append(f"{name} (see {folder / name / 'run.log'})")
-            print(f"model: {name} finished with status {process.returncode}", file=sys.stderr)
+            print(f"model: {name} finished with status {process.returncode} after {seconds[name]:.0f} s of CPU",
+                  file=sys.stderr)
     if failed:
         raise MeasurementError(f"ngspice failed in {', '.join(failed)}")
+    return seconds
 
 
 def ring_levels(plot):
@@ -203,12 +227,12 @@ def ring_levels(plot):
     for vco in model_fit.VCOS:
         taps = {name: plot[f"v(xcore.d{vco}_{name})"] for name in phase.COMB}
         times, positions = phase.comb_edges(plot.time, taps, level)
-        steps = plateaus(plot.time, plot[f"v(mark_{vco})"], 1e-6, STEP - 2e-9)
+        steps = plateaus(plot.time, plot[f"v(mark_{vco})"], 1e-6, RING_STEP - 2e-9)
         if len(steps) != RING_LEVELS:
             raise MeasurementError(f"expected {RING_LEVELS} tail current levels of VCO {vco.upper()}, found {len(steps)}")
         rows = []
         for start, end, marker in steps:
-            start = max(start + frequencies.SETTLE, release + frequencies.WAKE)
+            start = max(start + RING_SETTLE, release + RING_WAKE)
             chosen = phase.settled(times, positions, start, end)
             rows.append({
                 "current": marker * 1e-4,
@@ -281,14 +305,19 @@ def ring_currents(gm):
 
 def sndr_figures(program, folder, path, corner):
     """SNDR of the model converting a -1 dBFS coherent sine, raw and through a table trained on its DC transfer."""
-    means, _ = model_run.levels(program, folder / "model_dc", path, TRAINING_INPUTS, TRAINING_WINDOWS,
-                                parts=SINE_PARTS)
-    table = lut.train(TRAINING_INPUTS, means, FULL_SCALE)
-    lut.write(folder / "lut.txt", table, [f"64-entry table at {corner}, generated by the model's DC transfer"])
     signal_bin = spectrum.coherent_bin(SINE_FREQUENCY, model_run.SAMPLE_RATE, RECORD)
     amplitude = FULL_SCALE * 10 ** (SINE_DBFS / 20)
-    codes = model_run.sine(program, folder / "model_sine", path, amplitude,
-                           signal_bin * model_run.SAMPLE_RATE / RECORD, RECORD, SINE_PARTS)
+
+    # Run the DC transfer and the sine side by side, since the sine does not need the table
+    level_jobs, read_means = model_run.level_jobs(folder / "model_dc", TRAINING_INPUTS, TRAINING_WINDOWS,
+                                                  parts=SINE_PARTS)
+    sine_jobs, read_codes = model_run.sine_jobs(folder / "model_sine", amplitude,
+                                                signal_bin * model_run.SAMPLE_RATE / RECORD, RECORD, SINE_PARTS)
+    found = model_run.run_all(program, path, sine_jobs + level_jobs)
+    codes = read_codes(found[:len(sine_jobs)])
+    means, _ = read_means(found[len(sine_jobs):])
+    table = lut.train(TRAINING_INPUTS, means, FULL_SCALE)
+    lut.write(folder / "lut.txt", table, [f"64-entry table at {corner}, generated by the model's DC transfer"])
     corrected = lut.apply(table, codes)
     np.savetxt(folder / "sine_codes.txt", np.column_stack((codes, corrected)), fmt="%.4f",
                header="raw_code corrected_code")
@@ -311,7 +340,7 @@ def measure(folder):
     cpu_before = os.times()
 
     # transconductor table first, since it sets the ring levels
-    run_decks(folder, {"gm": (gm_deck(header, netlist), "gm.raw")})
+    seconds = run_decks(folder, {"gm": (gm_deck(header, netlist), "gm.raw")})
     gm = read(folder / "gm" / "gm.raw")
     if len(gm) != 1:
         raise MeasurementError("gm.raw must hold one DC plot")
@@ -322,7 +351,7 @@ def measure(folder):
     decks = {"rings": (ring_deck(header, netlist, root, currents), "rings.raw")}
     for index, (low, high) in enumerate(GROUPS):
         decks[f"core_{index}"] = (transfer_deck(header, netlist, root, INPUTS[low:high]), "core.raw")
-    run_decks(folder, decks)
+    seconds.update(run_decks(folder, decks))
     cpu_after = os.times()
     spice_minutes = (cpu_after.children_user + cpu_after.children_system
                      - cpu_before.children_user - cpu_before.children_system) / 60
@@ -365,6 +394,9 @@ def measure(folder):
 
     finished = os.times()
     figures["spice_cpu_min"] = spice_minutes
+    figures["gm_cpu_min"] = seconds["gm"] / 60
+    figures["rings_cpu_min"] = seconds["rings"] / 60
+    figures["core_cpu_min"] = sum(value for name, value in seconds.items() if name.startswith("core")) / 60
     figures["cpu_min"] = (finished.children_user + finished.children_system
                           - cpu_before.children_user - cpu_before.children_system) / 60
     figures["wall_min"] = (time.time() - started) / 60

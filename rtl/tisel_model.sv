@@ -52,6 +52,7 @@ module tisel_model (
     real skew [2];
     real start_phase [2];
     real fall_at [2][10];
+    real low_for [2][10];
     real vcm;
     real start_delay, sample_delay, gate_delay, latch_delay, divider_delay;
 
@@ -131,6 +132,11 @@ module tisel_model (
                 $fatal(1, "tisel_model: the steps of VCO %0d sum to %f, not 1", v, total);
             for (int k = 0; k < 10; k++)
                 fall_at[v][k] = fall_at[v][k] / total;
+
+            // A tap buffer compares A_k with B_k, so each tap rises where its partner five
+            // positions on falls, and stays low for the steps in between
+            for (int k = 0; k < 10; k++)
+                low_for[v][k] = k < 5 ? fall_at[v][k + 5] - fall_at[v][k] : 1.0 + fall_at[v][k - 5] - fall_at[v][k];
         end
         start_delay = value[13];
         sample_delay = value[14];
@@ -158,12 +164,12 @@ module tisel_model (
         return theta[v] + hold[v] * (now - last[v]);
     endfunction
 
-    // Level of comb tap k at phase p: low from its fall until half a period plus the skew later
+    // Level of comb tap k at phase p: low from its fall until its partner's fall plus the skew
     function logic tap_level(input int v, input int k, input real p);
         real since;
         since = p - fall_at[v][k];
         since = since - $floor(since);
-        return since >= 0.5 + skew[v] * hold[v];
+        return since >= low_for[v][k] + skew[v] * hold[v];
     endfunction
 
     task park;
@@ -183,9 +189,16 @@ module tisel_model (
     always @(count_en)
         gate <= #(gate_delay * 1e12) count_en;
 
-    // Falling edges of the counted taps A0, A2, B0, B2 (comb positions 0, 2, 5, 7), toggled once per edge
-    logic [7:0] fell = '0;
-    logic [7:0] fell_next = '0;
+    // Falling edges of the counted taps A0, A2, B0, B2 (comb positions 0, 2, 5, 7), toggled once per edge.
+    // One word per divider, because Icarus wakes every reader of a packed vector on any of its bits.
+    logic fell [8];
+    logic fell_next [8];
+
+    initial
+        for (int r = 0; r < 8; r++) begin
+            fell[r] = 1'b0;
+            fell_next[r] = 1'b0;
+        end
 
     // Load the parameters and park
     initial begin
@@ -221,7 +234,7 @@ module tisel_model (
     // held for the period at its value extrapolated to the middle of the period, so the held
     // frequency is the period's mean and the phase carries no delay that depends on the input.
     for (genvar v = 0; v < 2; v++) begin : vco
-        real  f_now, f_before, t_before, f_mid, start, now;
+        real  f_now, f_before, t_before, f_mid, start, now, moment;
         int   current;
 
         always begin
@@ -238,25 +251,26 @@ module tisel_model (
                 t_before = now;
 
                 // Place the counted falls of this period, A0 at its end
+                moment = $realtime;
                 start = theta[v] - $floor(theta[v]);
                 hold[v] = f_mid;
                 if (fall_at[v][2] > start) begin
                     fell_next[4 * v + 1] = !fell_next[4 * v + 1];
-                    fell[4 * v + 1] <= #((now + (fall_at[v][2] - start) / f_mid) * 1e12 - $realtime) fell_next[4 * v + 1];
+                    fell[4 * v + 1] <= #((now + (fall_at[v][2] - start) / f_mid) * 1e12 - moment) fell_next[4 * v + 1];
                 end
                 if (fall_at[v][5] > start) begin
                     fell_next[4 * v + 2] = !fell_next[4 * v + 2];
-                    fell[4 * v + 2] <= #((now + (fall_at[v][5] - start) / f_mid) * 1e12 - $realtime) fell_next[4 * v + 2];
+                    fell[4 * v + 2] <= #((now + (fall_at[v][5] - start) / f_mid) * 1e12 - moment) fell_next[4 * v + 2];
                 end
                 if (fall_at[v][7] > start) begin
                     fell_next[4 * v + 3] = !fell_next[4 * v + 3];
-                    fell[4 * v + 3] <= #((now + (fall_at[v][7] - start) / f_mid) * 1e12 - $realtime) fell_next[4 * v + 3];
+                    fell[4 * v + 3] <= #((now + (fall_at[v][7] - start) / f_mid) * 1e12 - moment) fell_next[4 * v + 3];
                 end
                 fell_next[4 * v] = !fell_next[4 * v];
-                fell[4 * v] <= #((now + (1.0 - start) / f_mid) * 1e12 - $realtime) fell_next[4 * v];
+                fell[4 * v] <= #((now + (1.0 - start) / f_mid) * 1e12 - moment) fell_next[4 * v];
 
                 // Sleep to the end of the period on the ideal time, so rounding to 1 ps never adds up
-                #((now + (1.0 - start) / f_mid) * 1e12 - $realtime);
+                #((now + (1.0 - start) / f_mid) * 1e12 - moment);
                 if (running && epoch == current) begin
                     theta[v] = $floor(theta[v]) + 1.0;
                     last[v] = now + (1.0 - start) / f_mid;

@@ -177,6 +177,20 @@ they were met.
   Equalising each node's load, with couplings weighted by the phase difference of the two nodes,
   left a weighted spread of 0.6% but a step error of 7.2%, so that weighting does not describe the
   steps: a coupling acts on a falling edge through what the other node does during that edge.
+- **Crossing buffer lost edges at slow near the top ring current.** In the model bench's ring run
+  at slow on commit e217b96, the tap outputs of both VCOs fell out of comb order at a tail current of
+  157.8 uA (tail node 0.91 V). A run of that deck at 135.4 and 157.8 uA with the ring nodes saved
+  gave a worst step of 6.4% at the tap outputs at 135.4 uA (0.88 V), while the ring crossings stayed
+  within 0.4% at both currents. The buffer's comparator output rests near the ring supply plus a
+  PMOS threshold, about 0.73 V there, which at 1.08 V leaves the restoring PMOS partly on, so its
+  output stopped at 0.36 V instead of going to vss. The ring run's top level lies 16% above the
+  largest current the transconductor gives at slow (135.7 uA at +0.4 V), but that operating top is
+  already in the degraded range. With the buffer of commit 380d072 (7 uA tails and a trickle on the
+  mirror) the same two-level run gave no falling edge at all at the tap outputs: the node between
+  the comparator and the output stage rose only to 0.71 V at 135.4 uA and 0.51 V at 157.8 uA. The
+  first inverter of commit d3b9b73, which trips higher, fixed it: the model bench's ring run at slow
+  read every level in comb order, with a worst step of 8.3% at 157.8 uA, 5.0% at VCO P's 45.6 uA
+  and at most 1.9% from 68.0 to 135.4 uA.
 
 ## Counters, latches and logic
 
@@ -288,3 +302,8 @@ they were met.
   carried its own quantisation of the mean codes, and at fast the model's SNDR with the table was
   0.04 dB below the raw SNDR (slow gave 55.04 dB). The table is now trained on 40 windows at each
   input, and it helps at every corner (55.23 dB at slow against 54.95 dB raw).
+- **Ring stair too short at slow.** Cut to a 26 ns first level read from 12 ns after `enable` and
+  13 ns levels, which typical had passed side by side, the model bench's ring run read VCO P's
+  lowest level at slow 0.107% fast, because that ring was still settling from its wake, and an 8 ns
+  reading held less than two of its 243 MHz periods. The first level is now read from 16 ns after
+  `enable`, and every level on 10 ns.
