@@ -100,7 +100,9 @@ signoff: setup logic flow layout
 	signoff run signoff/tisel_rings.toml $(SIGNOFF_FLAGS) || status=1; \
 	exit $$status
 
-test: pytest signoff
+# run pytest beside the flow, which takes two threads, before the sign-off
+test:
+	$(MAKE) -j3 pytest signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -198,7 +198,7 @@ On a fresh clone you need two commands:
 
 ```
 make sim       # the whole IP at typical: codes of five DC inputs, in build/sim
-make test      # pytest, then signoff run on both configurations
+make test      # pytest beside the flow build, then signoff run on both configurations
 ```
 
 Each target first builds what it uses: the Python packages in `build/venv` (`make setup`),
