@@ -191,6 +191,15 @@ they were met.
   first inverter of commit d3b9b73, which trips higher, fixed it: the model bench's ring run at slow
   read every level in comb order, with a worst step of 8.3% at 157.8 uA, 5.0% at VCO P's 45.6 uA
   and at most 1.9% from 68.0 to 135.4 uA.
+- **Crossing buffer too slow at the fast-devices, slow-resistors crossing (open).** In `make crossed`
+  on commit 9bea779, the ring bench at ff, 1.32 V, 105 C with wcs resistors and capacitors stopped
+  with comb edges out of order. VCO N's ring nodes crossed 12 to 13 times after 20 ns, but its tap
+  outputs fell only 8 to 10 times and rose no higher than 0.86 to 0.93 V of the 1.32 V supply, so
+  the buffers missed edges. The tail current of the buffers is set by the rppd resistor of
+  `tisel_bias`, which is high at wcs, while the fast devices run VCO N near its highest frequency.
+  The same buffers passed at fast with bcs resistors (1.07%). The fix is a buffer bias that follows
+  the reference current rather than a resistor, together with the faster buffer that the mismatch
+  row needs.
 
 ## Counters, latches and logic
 
