@@ -47,7 +47,8 @@ FLOW_INPUTS := flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/tisel_ct
 
 $(FLOW_RESULTS)/6_final.odb: rtl/tisel_ctrl.sv $(FLOW_INPUTS)
 	rm -rf $(BUILD)/flow
-	NUM_CORES=2 flow/run_flow.sh
+	# Keep the stock flow out of this make's job server, because its makefile breaks under -j.
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL NUM_CORES=2 flow/run_flow.sh
 
 # draw the ring core with the kit's PCells
 layout: $(BUILD)/gds/tisel_rings.gds
