@@ -90,14 +90,19 @@ Two VCOs that run at nearly the same frequency near 0 V could pull each other in
 dead band of a few codes that the 50 mV transfer grid never shows. The `coupling` bench of
 `signoff/tisel_rings.toml` prints the largest extracted capacitance between a node of VCO P and a
 node of VCO N (row `vco_coupling`, at most 0.01 fF), and `make deadband` converts one window of the
-whole IP with the extracted rings at inputs close to 0 V. Its run on the working tree of commit
-c286665 (typical, reltol 3e-4, seven parallel processes) gave the codes below, with no reversal and
-0.92 LSB of code truth. The codes follow the input at about 1.5 codes per mV within their
-quantisation, and at +/-1 mV the two VCOs counted 908 and 906 steps, so they did not lock.
+whole IP with the extracted rings at inputs close to 0 V. Its run with the crossing tap buffer, on
+the circuit and benches of commit fac3f27 (typical, reltol 1e-4, xtrtol 3, seven parallel processes
+sharing the machine with other runs), gave the codes below, with no reversal and 0.60 LSB of code
+truth. The codes follow the input at about 1.8 codes per mV within their quantisation, and at -1 mV
+the two VCOs counted 983 and 985 steps, at +1 mV 985 and 983, so they did not lock. The run took
+30.7 minutes and 122 CPU minutes.
 
 | Input | -5 mV | -2 mV | -1 mV | 0 | +1 mV | +2 mV | +5 mV |
 |---|---|---|---|---|---|---|---|
-| Code | -8 | -2 | -2 | 0 | 2 | 2 | 8 |
+| Code | -9 | -3 | -2 | 0 | 2 | 3 | 9 |
+
+The same target on the single-ended tap buffer (working tree of commit c286665, reltol 3e-4) gave
+-8, -2, -2, 0, 2, 2 and 8.
 
 The supplies may differ by at most 50 mV, because the count gate and sample lines leave kit buffers on
 `vddd` and drive PMOS gates on `vdda`. One `adc_wake` run at typical with `vdda` at 1.32 V and `vddd`
