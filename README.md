@@ -23,7 +23,7 @@ are equal whatever the rise and fall delays are.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 7d890f3 (`signoff run` on
+Every figure below comes from the clean-clone run of `.ci/run` on commit 5491169 (`signoff run` on
 both configurations), unless the Run column names another. The source "extracted rings" means the
 drawn ring core with its extracted capacitance and every other block as its schematic with
 estimated wire loads, and "model" the real-number model (`doc/model.md`) with the RTL of the logic.
@@ -31,50 +31,57 @@ A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Corner | Source | Run | State |
 |---|---|---|---|---|---|---|
-| phase_step | at most 15% | 1.01%, 1.34%, 0.87% | typical, slow, fast | extracted rings | CI | met |
-| phase_step_mismatch | at most 15% in each of 10 samples | 27.7% worst, 11.7% best, 2 of 10 within | typical | extracted rings | CI | open: unmet after three attempts |
-| ring_startup | at most 20 ns | 9.2, 10.0, 6.3 ns | typical, slow, fast | extracted rings | CI | met |
-| ring_step (ring core alone) | at most 15% | 0.42%, 0.81%, 0.45% | typical, slow, fast | extracted | CI | met |
+| phase_step | at most 15% | 0.89%, 2.61%, 1.07% | typical, slow, fast | extracted rings | CI | met |
+| phase_step_mismatch | at most 15% in each of 10 samples | 25.7% to 46.7% in samples 3, 5, 8, 9 and 10; no figure in the other five, whose steps broke the bench's lock search | typical | extracted rings | CI | open: unmet after three attempts with the crossing buffer |
+| ring_startup | at most 20 ns | 7.6, 11.7, 6.1 ns | typical, slow, fast | extracted rings | CI | met |
+| ring_step (ring core alone) | at most 15% | 0.34%, 0.73%, 0.48% | typical, slow, fast | extracted | CI | met |
 | vco_coupling (ring core alone) | at most 0.01 fF | 0 fF | extraction | extracted | CI | met |
-| tuning_span | at least 300 MHz at slow | 320 MHz | slow | extracted rings | CI | met |
-| tuning_span (for reference) | | 335, 326 MHz | typical, fast | extracted rings | CI | |
-| raw_inl | at most 3% | 0.059%, 0.098%, 0.102% | typical, slow, fast | extracted rings | CI | met |
+| tuning_span | at least 300 MHz at slow | 352.6 MHz | slow | extracted rings | CI | met |
+| tuning_span (for reference) | | 374.1, 359.1 MHz | typical, fast | extracted rings | CI | |
+| raw_inl | at most 3% | 0.266%, 0.124%, 0.176% | typical, slow, fast | extracted rings | CI | met |
 | raw_inl_stretch | at most 1% (stretch) | as raw_inl | every corner | extracted rings | CI | met |
-| offset | 3 sigma of 10 samples (stretch) | -9.2% to +9.7% of full scale (mean +0.26%, sigma 3.16%); samples from -6.3% to +4.4% | typical | extracted rings | CI | reported |
+| offset | 3 sigma of 10 samples (stretch) | -9.4% to +9.9% of full scale (mean +0.29%, sigma 3.22%); samples from -6.4% to +4.6% | typical | extracted rings | CI | reported |
 | noise | estimate from .noise (stretch) | 286, 273, 352 uV | typical, slow, fast | schematic | CI | reported |
-| wake_code | at most 1% | 0.040%, 0.043%, 0.060% | typical, slow, fast | extracted rings | CI | met |
-| code_truth | at most 1.5 LSB | 0.67, 0.73, 0.46 LSB | typical, slow, fast | extracted rings | CI | met |
-| decoders_agree | 0 | 0 (0, 2 and 2 decoder pairs compared) | typical, slow, fast | extracted rings | CI | met |
-| code_truth_typical | at most 1.5 LSB | 0.69 LSB | typical | extracted rings | CI | met |
+| wake_code | at most 1% | 0.022%, 0.038%, 0.096% | typical, slow, fast | extracted rings | CI | met |
+| code_truth | at most 1.5 LSB | 0.32, 0.64, 0.75 LSB | typical, slow, fast | extracted rings | CI | met |
+| decoders_agree | 0 | 0 (1, 0 and 2 decoder pairs compared) | typical, slow, fast | extracted rings | CI | met |
+| code_truth_typical | at most 1.5 LSB | 0.68 LSB | typical | extracted rings | CI | met |
 | monotonic | 0 reversals | 0 | typical | extracted rings | CI | met |
-| restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.48 LSB | typical | extracted rings | CI | met |
-| power | at most 1.6 mW | 1.86 mW: 0.93 analog, 0.01 kit buffers, 0.91 routed logic | typical | extracted rings and routed logic | CI | open: unmet after three attempts |
-| pd_current | at most 2 uA at fast | 1.25 uA | fast | extracted rings | CI | met |
+| restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.90 LSB | typical | extracted rings | CI | met |
+| power | at most 1.6 mW | 1.97 mW: 1.02 analog, 0.01 kit buffers, 0.94 routed logic | typical | extracted rings and routed logic | CI | open: unmet after three attempts |
+| pd_current | at most 2 uA at fast | 1.24 uA | fast | extracted rings | CI | met |
 | pd_floating | 0 nodes | 0 | every corner | extracted rings | CI | met |
 | logic_leakage | reported (stretch) | 0.21 uA | fast | extracted rings | CI | kit buffers on vddd only |
-| model_match | at most 1% of span | 0.144%, 0.144%, 0.216% | typical, slow, fast | model and extracted rings | CI | met |
-| model_sndr | at least 52 dB | 55.2 dB (54.9 dB without the LUT) | slow | model | CI | met |
-| model_sndr_stretch | at least 55 dB (stretch) | 55.2 dB | slow | model | as model_sndr | met |
-| logic_bench, logic_reset | 0, 0 | 0, 0 (905 windows in 270 runs) | once | model and RTL | CI | met |
+| model_match | at most 1% of span | 0.234%, 0.309%, 0.201% | typical, slow, fast | model and extracted rings | CI | met |
+| model_sndr | at least 52 dB | 55.9 dB (54.7 dB without the LUT) | slow | model | CI | met |
+| model_sndr_stretch | at least 55 dB (stretch) | 55.9 dB | slow | model | as model_sndr | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 (905 windows) | once | model and RTL | CI | met |
 | flow_setup, flow_hold | at least 0 ns | 0.305 ns (slow), 0.114 ns (fast) | slow and fast Liberty, 5% derate | routed logic | CI | met |
 | flow_route | 0 | 0 | once | routed logic | CI | met |
 
 The `ring` bench prints two step figures for each VCO. `step_error_pct` is read at the latch
 inputs, after the tap buffers, and is the one the rows judge. `crossing_step_error_pct` is read
 where each ring node falls through its partner in the other ring, ahead of the buffers, so you can
-tell a ring fault from a buffer fault. The tap buffer in the figures above is the single-ended one
-of 7d890f3; the crossing buffer that replaced it and its open mismatch are described in
-`doc/failures.md`.
+tell a ring fault from a buffer fault. In the CI run the crossings read 0.18%, 0.32% and 0.26% at
+typical, slow and fast, and 3.0% to 6.8% in the five mismatch samples that gave a figure. The rings
+meet the mismatch row, and the crossing tap buffer's own delay spread is what misses it (design
+failures, rings and tap buffers).
 
-At typical the five DC inputs of `adc_convert` gave codes -604, -301, 0, 301 and 604, in order.
+Four of the five planted faults were caught in that run: the pin switch (pd_current), the decoder
+guard (logic_bench), the doubled degeneration (model_sndr) and the seed plates (LVS of the ring core).
+The tap buffer's fault, a tail gate on vss, makes the ring bench at slow stop in its lock search, so
+the row reads as an error there and not as a fail. It stands in `signoff/pending`.
+
+At typical the five DC inputs of `adc_convert` gave codes -674, -341, 0, 341 and 674, in order.
 `adc_wake` converts one window after `enable` and reads the settled code from the rates of the taps
 over the last 40 ns of that window, so `decoders_agree` compares the two decoders only where both
-were clear in that window. At typical neither VCO had both clear, and the row does not judge the
-five windows of `adc_convert` or the restart window. The analog power of 0.93 mW at typical covers
-vdda and the `ibias` pin, of which the transconductor takes 0.44 mA. The kit buffers on vddd add
-0.011 mW. The logic's power comes from its routed netlist, replayed on the inputs that d_cosim
-recorded in the same run, with the extracted wire load (`doc/logic_flow.md`). The datasheet is
-`doc/datasheet.md`. The drawn ring core is 3057 um2.
+were clear in that window. At slow neither VCO had both clear, and the row does not judge the five
+windows of `adc_convert` or the restart window. The analog power of 1.02 mW at typical covers vdda
+and the `ibias` pin. It is 0.09 mW above that of the single-ended tap buffer, because the crossing
+buffers and their bias line draw a static current from vdda. The kit buffers on vddd add 0.011 mW.
+The logic's power comes from its routed netlist, replayed on the inputs that d_cosim recorded in the
+same run, with the extracted wire load (`doc/logic_flow.md`). The datasheet is `doc/datasheet.md`.
+The drawn ring core is 3057 um2.
 The crossed corners are in `doc/crossed_corners.md`.
 
 The `logic` bench runs the RTL of `tisel_ctrl` around the model in Icarus. It walks the open and
@@ -250,62 +257,56 @@ buffer's steps and codes moved too far (see below). Every deck runs at reltol
 `make test` must take at most 60 minutes and 300 CPU minutes on 8 cores, and at most half the CPU
 time of commit ae9ece8 on the machine where it is measured. The CPU time is the `time` line that
 `.ci/run` prints, summed over every process. Each new clean-clone run of `.ci/run` is added as a
-row.
+row. Commit ae9ece8 was not timed again as a whole on this machine, so the design review's
+clean-clone run of it (301 CPU minutes) is the reference, and half of it is about 150 CPU minutes.
+Its `adc_wake` at typical took 25.4 CPU minutes here at trtol 1 with other runs sharing the
+machine, against about 18 minutes to which the review's 100 ns run scales.
 
 | Run | Commit | Machine | `make test` | CPU time | Sign-off of `signoff/tisel.toml` |
 |---|---|---|---|---|---|
 | clean-clone `.ci/run` at landing | 7d890f3 (benches as at ae9ece8) | 8 cores, up to 17 processes sharing it | 105.0 min | 579 min | 93.6 min, its planted faults 5.9 |
 | clean-clone `.ci/run` of the design review (D11) | ae9ece8 | 8 cores, quieter | 57 min | 301 min | |
+| clean-clone `.ci/run`, crossing tap buffer, xtrtol 3 | 5491169 | 8 cores, other runs on 4 of them for its first 10 minutes | 71.1 min | 391 min | 53.1 min for the rows, its planted faults 5.6 (one not caught) |
 
-In the run of 7d890f3, `make flow` took 9.1 minutes and pytest 1.3 minutes. The `model` bench's
-core runs repeat what `transfer` simulates, because benches share no results.
+The targets are not met, and the run failed on the planted fault of the tap buffer (`signoff/pending`). `make flow` took 11.7 minutes on two threads beside pytest before the
+sign-off could start. In the sign-off, the long runs overlapped, with up to 16 ngspice processes on
+the 8 cores, and `adc_restart`, which the configuration lists last, started only after about 29
+minutes and ran 24 minutes. The whole-IP runs at xtrtol 3 cost about 1.3 times their cost at
+xtrtol 7, which the crossing buffer does not allow (see below). On a 2-core machine the same work
+would take well over CI's 120 minutes.
 
 ### Each bench
 
-The minutes in CI are the wall time of each run in the clean-clone `.ci/run` on commit 7d890f3, on
-the 8-core machine with up to 17 processes sharing it, so a run alone is faster. The CPU minutes were measured here with `signoff sim BENCH --corner C -j 1` and
-`/usr/bin/time`, one bench at a time on the tree named beside them, with up to four such runs
-and other work sharing the machine. They include `signoff sim`'s own few seconds and the post
-scripts. The same run on a quiet machine takes less CPU: the design review timed `adc_wake` at
-typical at about 0.7 times these figures.
+The minutes are the wall time of each run in the clean-clone `.ci/run` on commit 5491169, read
+from the times of its run folder's files, with up to 16 processes sharing the 8 cores, so a run
+alone is faster. The `model` bench prints the CPU minutes of its own ngspice runs. The CPU minutes
+of the last column were measured with `signoff sim BENCH --corner C -j 1` and `/usr/bin/time`, one
+bench at a time on the commit named, with other runs sharing the machine.
 
-| Bench | Simulated | Runs in the sign-off | Minutes each in CI of 7d890f3 | CPU minutes each, own run | Tree of the own run |
+| Bench | Simulated | Runs in the sign-off | Minutes each in CI of 5491169 | CPU minutes each, own run | Commit of the own run |
 |---|---|---|---|---|---|
-| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 2.0 to 3.4 | 1.7 typical, 1.3 slow, 2.3 fast, 1.8 per sample | 161c91c |
-| `offset` (core, zero then full scale) | 52 ns | 10 samples | 3.1 to 3.5 | 2.6 per sample | af78968 |
-| `transfer` (core, 17 inputs) | 296 ns | 3 corners | 20.7 to 43.6 | 15.8 typical, 12.4 slow, 19.4 fast | af78968 and 161c91c |
+| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 1.0 to 2.1 | 1.7 typical, 1.3 slow, 2.3 fast, 1.8 per sample | 161c91c (single-ended buffer) |
+| `offset` (core, zero then full scale) | 52 ns | 10 samples | 2.3 to 3.4 | 2.6 per sample | af78968 (single-ended buffer) |
+| `transfer` (core, 17 inputs) | 296 ns | 3 corners | 11.4 to 33.5 | 15.8 typical, 12.4 slow, 19.4 fast | af78968 and 161c91c (single-ended buffer) |
 | `noise` | .noise | 3 corners | under 0.1 | under 0.1 | af78968 |
-| `powerdown` (two cores) | 102.5 ns | 3 corners | 0.8 to 0.9 | 0.5 at each corner | af78968 and 161c91c |
-| `adc_wake` (whole IP, one window, then the routed logic's power) | 230 ns | 3 corners | 40.4 to 54.8 | 14.1 typical, 17.7 fast, 10.1 slow | 50eee9e |
-| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 51.9 for the five | 12.4 to 14.0 per level, 66.7 for the five | 14960fe |
-| `adc_restart` (whole IP, enable dropped for a cycle) | 310 ns (370 ns in CI) | typical | 51.0 | 16.9 (20.5 at 370 ns) | cd68201 |
-| `model` (block runs, the core at 17 inputs, the model in Icarus) | 120 ns of rings, three core runs of 104 to 120 ns | 3 corners | 13.4 to 22.6, with 25.8 to 42.6 CPU minutes each (printed by the bench) | not run | |
-| `logic` (Icarus) | 270 model runs | once | 0.9 | not run | |
+| `powerdown` (two cores) | 102.5 ns | 3 corners | 1.0 to 1.1 | 0.5 at each corner | af78968 and 161c91c |
+| `adc_wake` (whole IP, one window, then the routed logic's power) | 230 ns | 3 corners | 19.7 to 34.2 | 14.4 typical, 16.8 fast at xtrtol 3 | c0bcc1d (crossing buffer) |
+| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 32.1 for the five | 12.4 to 14.0 per level at xtrtol 7 | 14960fe (single-ended buffer) |
+| `adc_restart` (whole IP, enable dropped for a cycle) | 310 ns | typical | 24.4 | 16.9 at xtrtol 7 | cd68201 (single-ended buffer) |
+| `model` (block runs, the core at 17 inputs, the model in Icarus) | 101 ns of rings, two core runs of 168 and 152 ns | 3 corners | 13.0 to 19.4, with 23.5, 14.8 and 29.3 CPU minutes of ngspice (printed by the bench) | 21.3 typical, 13.6 slow, 26.4 fast | d3b9b73 (crossing buffer) |
+| `logic` (Icarus) | 270 model runs | once | 0.8 | not run | |
 | `flow` (OpenSTA at slow and fast) | none | once | 0.1 | not run | |
-| `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | under 1 | not run | |
+| `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | 0.6 to 0.7 | not run | |
 | `coupling` (reads the extraction) | none | once | under 0.1 | not run | |
 
-The whole-IP rows ran at xtrtol 7. Outside the sign-off, the flow (inputs as at ae9ece8) took the
-times below, and every thread count gave the same routed database, so `make flow` runs it on two
-threads. pytest took 0.6 CPU minutes on commit 88bc785.
+Outside the sign-off, the flow (inputs as at ae9ece8) took the times below, and every thread count
+gave the same routed database, so `make flow` runs it on two threads.
 
 | Flow threads | CPU minutes | Minutes |
 |---|---|---|
 | 8 | 29.6 | 10.4 |
 | 2 | 18.0 | 10.8 |
 | 1 | 19.3 | 19.6 |
-
-These figures add up to about 224 CPU minutes for the benches of `signoff/tisel.toml` other than
-`model`, `logic` and `flow`, and 126 of them are the whole-IP runs. Before xtrtol 7 and the `adc_restart` cut, the whole-IP runs would
-have taken about 228 CPU minutes at the same load (`adc_convert` and `adc_restart` scaled by the
-ratio measured on `adc_wake` at typical, slow by the ratio of the design review). With `model` at
-its CI figures, its planted fault, `make flow` on two threads and pytest, `make test` comes to
-roughly 380 CPU minutes on this machine against about 490 before, a fifth less. That is an estimate, not the `time`
-line of a `make test`, and it is short of the half that the target asks. What remains is about a
-third in the whole-IP runs, a third in `model` and the planted fault on the transconductor (which
-reruns `model` at slow), a quarter in the core benches with their mismatch samples, and the flow.
-On a 2-core machine a run takes at least half its CPU time, which at these figures is past CI's
-120 minutes.
 
 ### Transient tolerance of the whole IP
 

@@ -87,76 +87,76 @@ with `valid` at the start of the next one. The first code therefore comes 220 to
 | Latency, window close to `valid` | 2 cycles |
 | First code after `enable` | 220 to 230 ns |
 | LSB | one tenth of a VCO period, counted over the gate |
-| Full-scale code at typical | about +/-604 |
+| Full-scale code at typical | about +/-674 |
 
 ## Electrical characteristics
 
 Every figure below names its corner, its source and the run that made it. The source is "model"
 for the real-number model, "schematic" for transistor-level blocks with estimated wire loads, and
 "extracted" for runs in which the drawn ring core is simulated from its extraction and every other
-analog block as its schematic. "CI 7d890f3" is the clean-clone `.ci/run` of commit 7d890f3. A
+analog block as its schematic. "CI 5491169" is the clean-clone `.ci/run` of commit 5491169. A
 figure marked unmet misses the specification's limit and is listed in `signoff/pending`.
 
 | Parameter | Limit | Figure | Unit | Corner | Source | Run |
 |---|---|---|---|---|---|---|
-| Phase step error, worst | at most 15 | 1.01, 1.34, 0.87 | % of period/10 | typical, slow, fast | extracted | CI 7d890f3 |
-| Phase step error, 10 mismatch samples | at most 15 | 27.7 worst, 2 of 10 within (unmet) | % of period/10 | typical | extracted | CI 7d890f3 |
-| Ring start-up, enable to anti-phase lock | at most 20 | 9.2, 10.0, 6.3 | ns | typical, slow, fast | extracted | CI 7d890f3 |
-| Differential tuning span | at least 300 at slow | 335, 320, 326 | MHz | typical, slow, fast | extracted | CI 7d890f3 |
-| Raw INL, end-point line, 17 inputs | at most 3 | 0.059, 0.098, 0.102 | % of full scale | typical, slow, fast | extracted | CI 7d890f3 |
-| Offset before correction, mean +/- 3 sigma of 10 samples | reported | -9.2 to +9.7 | % of full scale | typical | extracted | CI 7d890f3 |
-| Input-referred noise (estimate from .noise) | reported | 286, 273, 352 | uV | typical, slow, fast | schematic | CI 7d890f3 |
-| First-window code error after `enable` | at most 1 | 0.040, 0.043, 0.060 | % of full scale | typical, slow, fast | extracted | CI 7d890f3 |
-| Decoded count against tap phase | at most 1.5 | 0.67, 0.73, 0.46 | LSB | typical, slow, fast | extracted | CI 7d890f3 |
-| Decoded count against tap phase, five inputs | at most 1.5 | 0.69 | LSB | typical | extracted | CI 7d890f3 |
-| Code reversals, five rising inputs | 0 | 0 | | typical | extracted | CI 7d890f3 |
-| Ring A and ring B decoder disagreements | 0 | 0 | | typical, slow, fast | extracted | CI 7d890f3 |
-| Restart after a one-cycle `enable` drop, unknown cycles | 0 | 0 | | typical | extracted | CI 7d890f3 |
-| Restart, decoded count against tap phase | at most 1.5 | 0.48 | LSB | typical | extracted | CI 7d890f3 |
-| Analog power, `vdda` and `ibias` | | 0.93 | mW | typical | extracted | CI 7d890f3 |
-| Power while converting, both supplies and logic | at most 1.6 | 1.86 (unmet) | mW | typical | extracted and routed logic | CI 7d890f3 |
-| Logic power, routed netlist with parasitics | | 0.91 | mW | typical | routed logic | CI 7d890f3 |
-| Power-down current, analog | at most 2 | 1.25 | uA | fast | extracted | CI 7d890f3 |
-| Power-down logic supply current | reported | 0.21 | uA | fast | extracted | CI 7d890f3 |
-| Floating nodes in power-down | 0 | 0 | | typical, slow, fast | extracted | CI 7d890f3 |
-| Largest capacitance between the two VCOs | at most 0.01 | 0 | fF | extraction | extracted | CI 7d890f3 |
-| Model against transistors, differential frequency | at most 1 | 0.144, 0.144, 0.216 | % of span | typical, slow, fast | model and extracted | CI 7d890f3 |
-| SNDR, -1 dBFS sine near 1 MHz, with 64-entry LUT | at least 52 | 55.2 | dB | slow | model | CI 7d890f3 |
-| SNDR, the same without the LUT | | 54.9 | dB | slow | model | CI 7d890f3 |
-| Logic bench failures | 0 | 0 (905 windows) | | | RTL and model | CI 7d890f3 |
-| Unknown logic outputs after reset | 0 | 0 | | | RTL and model | CI 7d890f3 |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 0.305 (slow) | ns | slow, fast | routed logic | CI 7d890f3 |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.114 (fast) | ns | slow, fast | routed logic | CI 7d890f3 |
-| Router violations | 0 | 0 | | | routed logic | CI 7d890f3 |
+| Phase step error, worst | at most 15 | 0.89, 2.61, 1.07 | % of period/10 | typical, slow, fast | extracted | CI 5491169 |
+| Phase step error, 10 mismatch samples | at most 15 | 25.7 to 46.7 in five samples, no figure in the other five (unmet) | % of period/10 | typical | extracted | CI 5491169 |
+| Ring start-up, enable to anti-phase lock | at most 20 | 7.6, 11.7, 6.1 | ns | typical, slow, fast | extracted | CI 5491169 |
+| Differential tuning span | at least 300 at slow | 374, 353, 359 | MHz | typical, slow, fast | extracted | CI 5491169 |
+| Raw INL, end-point line, 17 inputs | at most 3 | 0.266, 0.124, 0.176 | % of full scale | typical, slow, fast | extracted | CI 5491169 |
+| Offset before correction, mean +/- 3 sigma of 10 samples | reported | -9.4 to +9.9 | % of full scale | typical | extracted | CI 5491169 |
+| Input-referred noise (estimate from .noise) | reported | 286, 273, 352 | uV | typical, slow, fast | schematic | CI 5491169 |
+| First-window code error after `enable` | at most 1 | 0.022, 0.038, 0.096 | % of full scale | typical, slow, fast | extracted | CI 5491169 |
+| Decoded count against tap phase | at most 1.5 | 0.32, 0.64, 0.75 | LSB | typical, slow, fast | extracted | CI 5491169 |
+| Decoded count against tap phase, five inputs | at most 1.5 | 0.68 | LSB | typical | extracted | CI 5491169 |
+| Code reversals, five rising inputs | 0 | 0 | | typical | extracted | CI 5491169 |
+| Ring A and ring B decoder disagreements | 0 | 0 | | typical, slow, fast | extracted | CI 5491169 |
+| Restart after a one-cycle `enable` drop, unknown cycles | 0 | 0 | | typical | extracted | CI 5491169 |
+| Restart, decoded count against tap phase | at most 1.5 | 0.90 | LSB | typical | extracted | CI 5491169 |
+| Analog power, `vdda` and `ibias` | | 1.02 | mW | typical | extracted | CI 5491169 |
+| Power while converting, both supplies and logic | at most 1.6 | 1.97 (unmet) | mW | typical | extracted and routed logic | CI 5491169 |
+| Logic power, routed netlist with parasitics | | 0.94 | mW | typical | routed logic | CI 5491169 |
+| Power-down current, analog | at most 2 | 1.24 | uA | fast | extracted | CI 5491169 |
+| Power-down logic supply current | reported | 0.21 | uA | fast | extracted | CI 5491169 |
+| Floating nodes in power-down | 0 | 0 | | typical, slow, fast | extracted | CI 5491169 |
+| Largest capacitance between the two VCOs | at most 0.01 | 0 | fF | extraction | extracted | CI 5491169 |
+| Model against transistors, differential frequency | at most 1 | 0.234, 0.309, 0.201 | % of span | typical, slow, fast | model and extracted | CI 5491169 |
+| SNDR, -1 dBFS sine near 1 MHz, with 64-entry LUT | at least 52 | 55.9 | dB | slow | model | CI 5491169 |
+| SNDR, the same without the LUT | | 54.7 | dB | slow | model | CI 5491169 |
+| Logic bench failures | 0 | 0 (905 windows) | | | RTL and model | CI 5491169 |
+| Unknown logic outputs after reset | 0 | 0 | | | RTL and model | CI 5491169 |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 0.305 (slow) | ns | slow, fast | routed logic | CI 5491169 |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.114 (fast) | ns | slow, fast | routed logic | CI 5491169 |
+| Router violations | 0 | 0 | | | routed logic | CI 5491169 |
 | Ring core area | | 3057 | um2 | | drawn | `make layout` |
 
-The figure of merit P / (2^ENOB fs) is 786 fJ per conversion step, with P the power while
-converting at typical (1.86 mW), ENOB = (SNDR - 1.76) / 6.02 = 8.88 bits from the model's
-SNDR with the LUT at slow, and fs = 5 MS/s. The two figures come from different corners, because the
+The model's SNDR leaves out the circuit's noise, and the noise figure above is an estimate from
+.noise. The figure of merit P / (2^ENOB fs) is 770 fJ per conversion step, with P the power while
+converting at typical (1.97 mW), ENOB = (SNDR - 1.76) / 6.02 = 9.00 bits from the model's SNDR with
+the LUT at slow, and fs = 5 MS/s. The two figures come from different corners, because the
 specification sets the power at typical and the SNDR at slow.
 
 ## Crossed corners
 
 The specification's ranges also allow slow devices with the high supply, fast devices with the low
 supply, and each device corner with the other corner's resistors and capacitors. Each block's bench
-was run once at each crossing with `make crossed`, outside the sign-off, on the circuits of this
-release. `doc/crossed_corners.md` names the run of each table, and the whole-converter runs there
-were made at reltol 3e-4. Every row that those benches judge held at every crossing. The tuning span
-fell to 266 MHz with fast devices, 105 C and wcs resistors, below the 300 MHz that the specification
-holds at slow, because the rsil degeneration is about 30% above its typical value there. Expect a
-full scale about a fifth smaller than at typical at that crossing.
+was run once at each crossing with `make crossed`, outside the sign-off, on the circuit of commit
+fac3f27 (`doc/crossed_corners.md`). At fast devices, 1.32 V, 105 C with wcs resistors and
+capacitors the crossing tap buffers of VCO N miss edges and the converter does not work, because
+the buffers' tail current is set by a resistor that is high there. The other three crossings held
+every row that the benches judge.
 
 | Crossing | Worst step | Lock | Raw INL | Span | First-window error | Code truth |
 |---|---|---|---|---|---|---|
-| ss, 1.32 V, -20 C, wcs | 1.19% | 8.0 ns | 0.052% | 340 MHz | 0.011% | 0.40 LSB |
-| ff, 1.08 V, 105 C, bcs | 0.92% | 8.0 ns | 0.086% | 309 MHz | 0.003% | 0.16 LSB |
-| ff, 1.32 V, 105 C, wcs | 0.89% | 6.6 ns | 0.256% | 266 MHz | 0.142% | 0.79 LSB |
-| ss, 1.08 V, -20 C, bcs | 2.18% | 14.6 ns | 0.258% | 341 MHz | 0.034% | 0.32 LSB |
+| ss, 1.32 V, -20 C, wcs | 1.05% | 8.7 ns | 0.310% | 379 MHz | 0.009% | 0.22 LSB |
+| ff, 1.08 V, 105 C, bcs | 1.79% | 7.2 ns | 0.125% | 343 MHz | 0.001% | 0.23 LSB |
+| ff, 1.32 V, 105 C, wcs | edges lost | | | | | |
+| ss, 1.08 V, -20 C, bcs | 4.01% | 15.6 ns | 0.174% | 376 MHz | 0.014% | 0.50 LSB |
 
 ## Typical performance curves
 
 The curves are drawn by `python3 -m measurement.datasheet_plots RUN` (`make plots`) from the raw
-files of a sign-off run. The pictures below were drawn from CI 7d890f3, and each PNG names its source in a
+files of a sign-off run. The pictures below were drawn from CI 7d890f3, on the single-ended tap buffer, and were not redrawn for this release. Each PNG names its source in a
 comment.
 
 ![Differential frequency and raw INL at each corner](tisel_transfer.png)
