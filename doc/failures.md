@@ -274,6 +274,16 @@ they were met.
 
 ## Benches and simulation
 
+- **xtrtol 7 on the crossing tap buffer.** On the single-ended buffer `adc_wake` at xtrtol 7 held
+  every figure against trtol 1 but the total power at fast (+1.54%). On the crossing buffer (merge
+  c0bcc1d) xtrtol 7 moved VCO P's steps over the gate by 0.116% and the code by 2 LSB at typical,
+  and the code by 2 LSB and the power by 1.0% at fast. xtrtol 3 held every figure at both corners,
+  so the whole-IP decks set 3, at about 1.3 times the CPU time of 7.
+- **Tap buffer fault read as an error.** The planted fault that puts one tap buffer's tail gate on
+  vss was caught on a copy at typical (24.9%), but in the CI run of 5491169 the faulted ring bench
+  at slow stopped in its lock search and printed no figure, so the sign-off found no item that went
+  from pass to fail. The ring bench must still give its step figures when the rings never lock
+  (open, listed in `signoff/pending`).
 - **Whole-IP runs over their time limit.** The first core took 3.3 s of CPU per simulated ns (about
   1,400 PSP devices at about 10 us each per evaluation), and the whole IP with the logic's bridges
   about 6 s per ns, because each bridge event cuts the time step. Four windows would take about an
