@@ -1,5 +1,7 @@
 # ring measurement
 
+import sys
+
 import numpy as np
 
 from . import phase, report
@@ -37,6 +39,19 @@ def input_steps(plot):
     return plateaus(plot.time, differential, 1e-4, 30e-9)
 
 
+def lock_or_end(times, positions, release, end, period, vco):
+    """The lock time, or the end of the input when the rings never run in order with even steps.
+
+    A VCO whose steps stay uneven to the end has not locked by then, so its lock time is at
+    least the whole run after the release: that bound is given, and the step figures still are."""
+    try:
+        return phase.lock_time(times, positions, release, end, period)
+    except MeasurementError as error:
+        print(f"VCO {vco.upper()}: {error} by {end * 1e9:.1f} ns; lock_ns is the run after the release, "
+              "a lower bound", file=sys.stderr)
+        return end
+
+
 def measure(folder):
     plot = transient(folder / "ring.raw")
     level = float(np.max(plot["v(vdda)"])) / 2
@@ -71,7 +86,7 @@ def measure(folder):
         figures[f"crossing_step_error_{vco}_pct"] = crossing
 
         # start-up
-        locked = phase.lock_time(times, positions, release, end, phase.period(*chosen))
+        locked = lock_or_end(times, positions, release, end, phase.period(*chosen), vco)
         worst_lock = max(worst_lock, (locked - release) * 1e9)
         share = phase.first_a_to_b(times, positions, release)
         worst_delay = max(worst_delay, abs(share - 0.5) * phase.STEPS)

@@ -25,7 +25,7 @@ def ring_nodes(time, period, late_fall=None, fall_delay=0.0):
             for position, name in enumerate(phase.COMB)}
 
 
-def bench_vectors(late_tap=None, levels=(-0.4, -0.4), late_node=None, fall_delay=20e-12):
+def bench_vectors(late_tap=None, levels=(-0.4, -0.4), late_node=None, fall_delay=20e-12, late_by=0.017e-9):
     """A ring bench run: enable at 5 ns, the input at levels[0] up to 36 ns and levels[1] from 37 ns.
 
     late_node is (vco, node): that node's fall is fall_delay late, its rise on time."""
@@ -38,7 +38,7 @@ def bench_vectors(late_tap=None, levels=(-0.4, -0.4), late_node=None, fall_delay
     for vco, period in (("p", 1.5e-9), ("n", 1.7e-9)):
         offsets = np.zeros(10)
         if vco == "n" and late_tap is not None:
-            offsets[late_tap] = 0.017e-9
+            offsets[late_tap] = late_by
         taps = ring_taps(time, period, offsets, start=6e-9)
         for name in phase.COMB:
             vectors[f"v(xcore.d{vco}_{name})"] = taps[name]
@@ -71,6 +71,19 @@ def test_ring_bench_finds_a_late_tap_on_the_second_vco(tmp_path):
     print("ring bench: B3 of VCO N 17 ps late gives a 10% step error")
     write_raw(tmp_path / "ring.raw", bench_vectors(late_tap=3))
     assert ring.measure(tmp_path)["step_error_pct"] == pytest.approx(10.0, abs=0.5)
+
+
+def test_ring_bench_gives_the_steps_of_rings_that_never_lock(tmp_path, capsys):
+    # B3 of VCO N 100 ps late makes one step 59% long and the next 59% short, beyond the lock
+    # search's 50%, so the rings never lock: the steps are still given, and the lock time is the
+    # whole input after the release (72 ns end, 5 ns release), a bound that fails the 20 ns row.
+    print("ring bench: a tap 100 ps late gives a 59% step and a lock time of the whole run")
+    write_raw(tmp_path / "ring.raw", bench_vectors(late_tap=3, late_by=0.1e-9))
+    figures = ring.measure(tmp_path)
+    assert figures["step_error_pct"] == pytest.approx(100 / 170 * 100, abs=0.5)
+    assert figures["step_error_n_pct"] == figures["step_error_pct"]
+    assert figures["lock_ns"] == pytest.approx(67, abs=1)
+    assert "VCO N" in capsys.readouterr().err
 
 
 def test_ring_bench_fails_without_its_raw_file(tmp_path, capsys, monkeypatch):
