@@ -1,5 +1,6 @@
 * tisel adc_convert bench
 
+.include netlists/tisel_vcos.sp
 .include netlists/tisel_core.sp
 .include netlists/tisel_top.sp
 .model tisel_ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/tisel_ctrl.vvp"] delay=10p)

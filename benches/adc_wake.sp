@@ -1,5 +1,6 @@
 * tisel adc_wake bench
 
+.include netlists/tisel_vcos.sp
 .include netlists/tisel_core.sp
 .include netlists/tisel_top.sp
 .model tisel_ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/tisel_ctrl.vvp"] delay=10p)
@@ -36,11 +37,11 @@ save v(vdda) v(vddd) v(enable) v(srcp) v(srcn) i(vsa) i(vsd) i(vib)
 + v(xtop.xcore.dp_b0) v(xtop.xcore.dp_b1) v(xtop.xcore.dp_b2) v(xtop.xcore.dp_b3) v(xtop.xcore.dp_b4)
 + v(xtop.xcore.dn_a0) v(xtop.xcore.dn_a1) v(xtop.xcore.dn_a2) v(xtop.xcore.dn_a3) v(xtop.xcore.dn_a4)
 + v(xtop.xcore.dn_b0) v(xtop.xcore.dn_b1) v(xtop.xcore.dn_b2) v(xtop.xcore.dn_b3) v(xtop.xcore.dn_b4)
-+ @n.xtop.xcore.xgm.xreference_sink.nsg13_lv_nmos[ids] @n.xtop.xcore.xgm.xline_sink.nsg13_lv_nmos[ids]
-+ @n.xtop.xcore.xgm.xtail_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xgm.xtail_n.nsg13_lv_pmos[ids]
-+ @n.xtop.xcore.xgm.xsink_p.nsg13_lv_nmos[ids] @n.xtop.xcore.xgm.xsink_n.nsg13_lv_nmos[ids]
-+ @n.xtop.xcore.xgm.xdiode_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xgm.xdiode_n.nsg13_lv_pmos[ids]
-+ @n.xtop.xcore.xgm.xout_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xgm.xout_n.nsg13_lv_pmos[ids]
++ @n.xtop.xcore.xvcos.xgm.xreference_sink.nsg13_lv_nmos[ids] @n.xtop.xcore.xvcos.xgm.xline_sink.nsg13_lv_nmos[ids]
++ @n.xtop.xcore.xvcos.xgm.xtail_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xvcos.xgm.xtail_n.nsg13_lv_pmos[ids]
++ @n.xtop.xcore.xvcos.xgm.xsink_p.nsg13_lv_nmos[ids] @n.xtop.xcore.xvcos.xgm.xsink_n.nsg13_lv_nmos[ids]
++ @n.xtop.xcore.xvcos.xgm.xdiode_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xvcos.xgm.xdiode_n.nsg13_lv_pmos[ids]
++ @n.xtop.xcore.xvcos.xgm.xout_p.nsg13_lv_pmos[ids] @n.xtop.xcore.xvcos.xgm.xout_n.nsg13_lv_pmos[ids]
 * ngspice lowers trtol to 1 for any XSPICE instance, which doubles the time points. Raise it
 * to 3, the largest value at which the crossing tap buffer's steps and codes hold against 1.
 set xtrtol=3

@@ -4,6 +4,7 @@
 * vss rail sits at -vdd, so each of its nodes starts at its own vdda. The logic is in reset while enable
 * is low, so each copy's count gate and sample inputs are tied low as the reset drives them. The
 * conversion clock is held low, so the supply currents are leakage alone.
+.include netlists/tisel_vcos.sp
 .include netlists/tisel_core.sp
 
 * copy started at vss
@@ -49,12 +50,12 @@ xhigh 0 hvddd hvss hvinp hvinn hibias hclk henable hvss hvss hclk_logic henable_
 .options interp
 .control
 save all
-+ @n.xlow.xgm.xswitch_bias.nsg13_lv_pmos[ids] @n.xlow.xgm.xswitch_pair_p.nsg13_lv_nmos[ids] @n.xlow.xgm.xswitch_pair_n.nsg13_lv_nmos[ids]
-+ @n.xlow.xgm.xcascode_p.nsg13_lv_nmos[ids] @n.xlow.xgm.xcascode_n.nsg13_lv_nmos[ids]
-+ @n.xlow.xgm.xtail_p.nsg13_lv_pmos[ids] @n.xlow.xgm.xtail_n.nsg13_lv_pmos[ids]
-+ @n.xlow.xgm.xsink_p.nsg13_lv_nmos[ids] @n.xlow.xgm.xsink_n.nsg13_lv_nmos[ids]
-+ @n.xlow.xgm.xout_p.nsg13_lv_pmos[ids] @n.xlow.xgm.xout_n.nsg13_lv_pmos[ids]
-+ @n.xlow.xgm.xtail_reference.nsg13_lv_pmos[ids]
++ @n.xlow.xvcos.xgm.xswitch_bias.nsg13_lv_pmos[ids] @n.xlow.xvcos.xgm.xswitch_pair_p.nsg13_lv_nmos[ids] @n.xlow.xvcos.xgm.xswitch_pair_n.nsg13_lv_nmos[ids]
++ @n.xlow.xvcos.xgm.xcascode_p.nsg13_lv_nmos[ids] @n.xlow.xvcos.xgm.xcascode_n.nsg13_lv_nmos[ids]
++ @n.xlow.xvcos.xgm.xtail_p.nsg13_lv_pmos[ids] @n.xlow.xvcos.xgm.xtail_n.nsg13_lv_pmos[ids]
++ @n.xlow.xvcos.xgm.xsink_p.nsg13_lv_nmos[ids] @n.xlow.xvcos.xgm.xsink_n.nsg13_lv_nmos[ids]
++ @n.xlow.xvcos.xgm.xout_p.nsg13_lv_pmos[ids] @n.xlow.xvcos.xgm.xout_n.nsg13_lv_pmos[ids]
++ @n.xlow.xvcos.xgm.xtail_reference.nsg13_lv_pmos[ids]
 tran 2.5n 102.5n 0 200p uic
 set filetype=binary
 write powerdown.raw

@@ -1,5 +1,6 @@
 * tisel ring bench
 
+.include netlists/tisel_vcos.sp
 .include netlists/tisel_core.sp
 
 * supplies
@@ -38,12 +39,12 @@ save v(vdda) v(enable) v(srcp) v(srcn)
 + v(xcore.dp_b0) v(xcore.dp_b1) v(xcore.dp_b2) v(xcore.dp_b3) v(xcore.dp_b4)
 + v(xcore.dn_a0) v(xcore.dn_a1) v(xcore.dn_a2) v(xcore.dn_a3) v(xcore.dn_a4)
 + v(xcore.dn_b0) v(xcore.dn_b1) v(xcore.dn_b2) v(xcore.dn_b3) v(xcore.dn_b4)
-+ v(xcore.vrp) v(xcore.vrn) v(xcore.bias_buf) i(vsa)
-+ v(xcore.ap0) v(xcore.ap1) v(xcore.ap2) v(xcore.ap3) v(xcore.ap4)
-+ v(xcore.bp0) v(xcore.bp1) v(xcore.bp2) v(xcore.bp3) v(xcore.bp4)
-+ v(xcore.an0) v(xcore.an1) v(xcore.an2) v(xcore.an3) v(xcore.an4)
-+ v(xcore.bn0) v(xcore.bn1) v(xcore.bn2) v(xcore.bn3) v(xcore.bn4)
-+ v(xcore.xbuf_p_a0.o) v(xcore.xbuf_p_b0.o) v(xcore.xbuf_n_a0.o) v(xcore.xbuf_n_b0.o)
++ v(xcore.xvcos.vrp) v(xcore.xvcos.vrn) v(xcore.xvcos.bias_buf) i(vsa)
++ v(xcore.xvcos.ap0) v(xcore.xvcos.ap1) v(xcore.xvcos.ap2) v(xcore.xvcos.ap3) v(xcore.xvcos.ap4)
++ v(xcore.xvcos.bp0) v(xcore.xvcos.bp1) v(xcore.xvcos.bp2) v(xcore.xvcos.bp3) v(xcore.xvcos.bp4)
++ v(xcore.xvcos.an0) v(xcore.xvcos.an1) v(xcore.xvcos.an2) v(xcore.xvcos.an3) v(xcore.xvcos.an4)
++ v(xcore.xvcos.bn0) v(xcore.xvcos.bn1) v(xcore.xvcos.bn2) v(xcore.xvcos.bn3) v(xcore.xvcos.bn4)
++ v(xcore.xvcos.xbuf_p_a0.o) v(xcore.xvcos.xbuf_p_b0.o) v(xcore.xvcos.xbuf_n_a0.o) v(xcore.xvcos.xbuf_n_b0.o)
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples.
 tran 10p 36n 0 50p uic

@@ -1,10 +1,9 @@
 * tisel transfer bench
 
-.include netlists/tisel_core.sp
+.include netlists/tisel_vcos.sp
 
 * supplies
 vsa vdda 0 {vdd}
-vsd vddd 0 {vddd}
 vsb vbias 0 {vdd}
 
 * input stair through 1 kOhm per side: 40 ns at -0.4 V, then 16 ns on each 50 mV step
@@ -36,22 +35,19 @@ vib bout ibias 0
 ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd})
 ren ensrc enable 50
 
-* count gate held open, so the counted taps drive running dividers
-vgate gatesrc 0 {vddd}
-
-* logic absent: clock and sample held low
-xcore vdda vddd 0 vinp vinn ibias 0 enable gatesrc 0 clk_logic enable_logic
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19
-+ c0 c1 c2 c3 c4 c5 c6 c7 tisel_core
+* VCOs alone, since the latches and counters behind the tap buffers never reach the ring nodes
+xvcos vdda 0 vinp vinn ibias enable en enb
++ dp_a0 dp_a1 dp_a2 dp_a3 dp_a4 dp_b0 dp_b1 dp_b2 dp_b3 dp_b4
++ dn_a0 dn_a1 dn_a2 dn_a3 dn_a4 dn_b0 dn_b1 dn_b2 dn_b3 dn_b4 tisel_vcos
 
 .control
 save v(vdda) v(enable) v(srcp) v(srcn)
-+ v(xcore.dp_a0) v(xcore.dp_a1) v(xcore.dp_a2) v(xcore.dp_a3) v(xcore.dp_a4)
-+ v(xcore.dp_b0) v(xcore.dp_b1) v(xcore.dp_b2) v(xcore.dp_b3) v(xcore.dp_b4)
-+ v(xcore.dn_a0) v(xcore.dn_a1) v(xcore.dn_a2) v(xcore.dn_a3) v(xcore.dn_a4)
-+ v(xcore.dn_b0) v(xcore.dn_b1) v(xcore.dn_b2) v(xcore.dn_b3) v(xcore.dn_b4)
-+ v(xcore.vrp) v(xcore.vrn) v(xcore.itail_p) v(xcore.itail_n)
-+ @n.xcore.xgm.xout_p.nsg13_lv_pmos[ids] @n.xcore.xgm.xout_n.nsg13_lv_pmos[ids]
++ v(dp_a0) v(dp_a1) v(dp_a2) v(dp_a3) v(dp_a4)
++ v(dp_b0) v(dp_b1) v(dp_b2) v(dp_b3) v(dp_b4)
++ v(dn_a0) v(dn_a1) v(dn_a2) v(dn_a3) v(dn_a4)
++ v(dn_b0) v(dn_b1) v(dn_b2) v(dn_b3) v(dn_b4)
++ v(xvcos.vrp) v(xvcos.vrn) v(xvcos.itail_p) v(xvcos.itail_n)
++ @n.xvcos.xgm.xout_p.nsg13_lv_pmos[ids] @n.xvcos.xgm.xout_n.nsg13_lv_pmos[ids]
 * Start every node at vss, so the run begins in power-down. An operating point of the
 * parked circuit fails in some mismatch samples.
 tran 10p 296n 0 50p uic

@@ -18,25 +18,27 @@ def release_time(plot):
     return release[0]
 
 
-def settled_plateaus(plot):
-    """(start, end, volts) of every DC input plateau, from where the circuit has settled on it."""
+def settled_plateaus(plot, settle=SETTLE, wake=WAKE, shortest=SHORTEST):
+    """(start, end, volts) of every DC input plateau, from where the circuit has settled on it.
+
+    A plateau is read from settle after its start, and no earlier than wake after the release."""
     release = release_time(plot)
-    steps = plateaus(plot.time, plot["v(srcp)"] - plot["v(srcn)"], 1e-4, SHORTEST)
+    steps = plateaus(plot.time, plot["v(srcp)"] - plot["v(srcn)"], 1e-4, shortest)
     if not steps:
         raise MeasurementError("no DC input plateau in the run")
-    return [(max(start + SETTLE, release + WAKE), end, volts) for start, end, volts in steps]
+    return [(max(start + settle, release + wake), end, volts) for start, end, volts in steps]
 
 
-def differential(plot):
-    """(volts, fP - fN in Hz) for every input plateau after the release."""
+def differential(plot, **timing):
+    """(volts, fP - fN in Hz) for every input plateau after the release; timing as for settled_plateaus."""
     level = float(np.max(plot["v(vdda)"])) / 2
     edges = {}
     for vco in ("p", "n"):
-        taps = {name: plot[f"v(xcore.d{vco}_{name})"] for name in phase.COMB}
+        taps = {name: plot[f"v(d{vco}_{name})"] for name in phase.COMB}
         edges[vco] = phase.comb_edges(plot.time, taps, level)
 
     inputs, values = [], []
-    for start, end, volts in settled_plateaus(plot):
+    for start, end, volts in settled_plateaus(plot, **timing):
         frequency = {vco: phase.frequency(*phase.settled(*edges[vco], start, end)) for vco in edges}
         inputs.append(volts)
         values.append(frequency["p"] - frequency["n"])

@@ -11,7 +11,7 @@ RAIL_LIMIT = 0.1
 BRIDGE_INPUTS = [f"q{index}" for index in range(20)] + [f"c{index}" for index in range(8)] + ["clk_logic", "enable_logic"]
 PORTS = ["vinp", "vinn", "ibias", "clk", "enable"] + BRIDGE_INPUTS
 SETTLED = 20e-9
-DEVICE = "i(@n.xlow.xgm.{device}.nsg13_lv_{kind}mos[ids])"
+DEVICE = "i(@n.xlow.xvcos.xgm.{device}.nsg13_lv_{kind}mos[ids])"
 CUTS = {"pin_switch": ("xswitch_bias", "p"), "pair_cut_p": ("xswitch_pair_p", "n"), "pair_cut_n": ("xswitch_pair_n", "n"),
         "cascode_cut_p": ("xcascode_p", "n"), "cascode_cut_n": ("xcascode_n", "n"),
         "tail_p": ("xtail_p", "p"), "tail_n": ("xtail_n", "p"), "sink_p": ("xsink_p", "n"), "sink_n": ("xsink_n", "n"),

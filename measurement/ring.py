@@ -24,7 +24,7 @@ def partner(name):
 
 def crossings(plot, vco):
     """Each comb position's node minus its partner, which falls through zero where the node's fall is read."""
-    node = lambda name: plot[f"v(xcore.{name[0]}{vco}{name[1:]})"]
+    node = lambda name: plot[f"v(xcore.xvcos.{name[0]}{vco}{name[1:]})"]
     return {name: node(name) - node(partner(name)) for name in phase.COMB}
 
 
@@ -92,7 +92,7 @@ def measure(folder):
         worst_delay = max(worst_delay, abs(share - 0.5) * phase.STEPS)
 
         # ring supply at the end of the run
-        figures[f"ring_supply_{vco}_v"] = float(plot[f"v(xcore.vr{vco})"][-1])
+        figures[f"ring_supply_{vco}_v"] = float(plot[f"v(xcore.xvcos.vr{vco})"][-1])
 
     return {"step_error_pct": worst_step, "crossing_step_error_pct": worst_crossing, "lock_ns": worst_lock, "ab_first_delay_error_steps": worst_delay, **figures}
 

@@ -9,7 +9,7 @@ from .transfer import endpoint_inl, span
 from .waveform import MeasurementError, average
 
 INPUTS = 17
-TAIL = "i(@n.xcore.xgm.xout_{vco}.nsg13_lv_pmos[ids])"
+TAIL = "i(@n.xvcos.xgm.xout_{vco}.nsg13_lv_pmos[ids])"
 
 
 def tails(plot):
@@ -17,7 +17,7 @@ def tails(plot):
     found = []
     for start, end, volts in settled_plateaus(plot):
         currents = {vco: abs(average(plot.time, plot[TAIL.format(vco=vco)], start, end)) for vco in ("p", "n")}
-        vsd = {vco: average(plot.time, plot["v(vdda)"] - plot[f"v(xcore.itail_{vco})"], start, end) for vco in ("p", "n")}
+        vsd = {vco: average(plot.time, plot["v(vdda)"] - plot[f"v(xvcos.itail_{vco})"], start, end) for vco in ("p", "n")}
         found.append((volts, currents, vsd))
     return found
 

@@ -9,7 +9,7 @@ from .waveform import MeasurementError, average, crossings
 
 STEADY = 40e-9
 PERIOD = 200e-9
-GM = "i(@n.xtop.xcore.xgm.{device}.nsg13_lv_{kind}mos[ids])"
+GM = "i(@n.xtop.xcore.xvcos.xgm.{device}.nsg13_lv_{kind}mos[ids])"
 BRANCHES = {"reference": ("xreference_sink", "n"), "tail_line": ("xline_sink", "n"),
             "tail_p": ("xtail_p", "p"), "tail_n": ("xtail_n", "p"), "sink_p": ("xsink_p", "n"), "sink_n": ("xsink_n", "n"),
             "mirror_p": ("xdiode_p", "p"), "mirror_n": ("xdiode_n", "p"), "out_p": ("xout_p", "p"), "out_n": ("xout_n", "p")}

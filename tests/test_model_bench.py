@@ -26,7 +26,7 @@ def test_stair_of_the_ring_deck():
 def test_ring_deck_replaces_the_transconductor(tmp_path):
     print("model_bench: the ring deck drives both tails from current sources")
     (tmp_path / "netlists").mkdir()
-    (tmp_path / "netlists/tisel_core.sp").write_text(f".subckt tisel_core a\n{model_bench.GM_LINE}\n.ends\n")
+    (tmp_path / "netlists/tisel_vcos.sp").write_text(f".subckt tisel_vcos a\n{model_bench.GM_LINE}\n.ends\n")
     deck = model_bench.ring_deck("h.spice", "c.spice", tmp_path, np.linspace(50e-6, 150e-6, 6))
     assert model_bench.GM_LINE not in deck
     assert "itest_p vdda itail_p pwl(0.000n 0 5.000n 0 6.000n 5e-05 31.000n 5e-05 32.000n 7e-05 45.000n 7e-05 " in deck
@@ -34,9 +34,9 @@ def test_ring_deck_replaces_the_transconductor(tmp_path):
 
 
 def test_ring_deck_without_the_transconductor_line_fails(tmp_path):
-    print("model_bench: a core without its transconductor line fails")
+    print("model_bench: a VCO netlist without its transconductor line fails")
     (tmp_path / "netlists").mkdir()
-    (tmp_path / "netlists/tisel_core.sp").write_text(".subckt tisel_core a\n.ends\n")
+    (tmp_path / "netlists/tisel_vcos.sp").write_text(".subckt tisel_vcos a\n.ends\n")
     with pytest.raises(MeasurementError):
         model_bench.ring_deck("h.spice", "c.spice", tmp_path, np.linspace(50e-6, 150e-6, 6))
 
@@ -57,9 +57,9 @@ def ring_run(path, currents, frequency_of, skew=0.0):
             shifted = taps_from_phase(time - skew, cycles)
             taps = {name: np.where(taps[name] > 0.6, shifted[name], taps[name]) for name in taps}
         vectors[f"v(mark_{vco})"] = marker
-        vectors[f"v(xcore.itail_{vco})"] = 0.3 + 2000.0 * current
+        vectors[f"v(xvcos.itail_{vco})"] = 0.3 + 2000.0 * current
         for name in phase.COMB:
-            vectors[f"v(xcore.d{vco}_{name})"] = taps[name]
+            vectors[f"v(d{vco}_{name})"] = taps[name]
     write_raw(path, vectors)
     return transient(path)
 

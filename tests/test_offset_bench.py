@@ -31,3 +31,12 @@ def test_a_run_without_zero_input_fails(tmp_path):
     offset_run(tmp_path, [0.4, 0.2], 0.0)
     with pytest.raises(MeasurementError):
         offset_bench.measure(tmp_path)
+
+
+def test_a_known_offset_on_the_bench_timing(tmp_path):
+    print("offset: zero for 24 ns from a 5 ns release, then 13 ns of full scale, reads +1%")
+    vectors = stair_run([0.0, 0.4], lambda v: 700e6 + 500e6 * v + 8e6, lambda v: 700e6 - 500e6 * v, first=24e-9, each=13e-9)
+    write_raw(tmp_path / "offset.raw", vectors)
+    figures = offset_bench.measure(tmp_path)
+    assert figures["offset_pct"] == pytest.approx(1.0, abs=0.05)
+    assert figures["fd_p00_mhz"] == pytest.approx(8, abs=0.1)

@@ -31,7 +31,7 @@ def bench_vectors(late_tap=None, levels=(-0.4, -0.4), late_node=None, fall_delay
     late_node is (vco, node): that node's fall is fall_delay late, its rise on time."""
     time = np.arange(0, 72e-9, STEP_TIME)
     vectors = {"time": time, "v(vdda)": np.full(time.size, 1.2), "v(enable)": np.where(time > 5e-9, 1.2, 0.0),
-               "v(xcore.vrp)": np.full(time.size, 0.7), "v(xcore.vrn)": np.full(time.size, 0.8)}
+               "v(xcore.xvcos.vrp)": np.full(time.size, 0.7), "v(xcore.xvcos.vrn)": np.full(time.size, 0.8)}
     level = np.interp(time, [0, 36e-9, 37e-9, 72e-9], [levels[0], levels[0], levels[1], levels[1]])
     vectors["v(srcp)"] = 0.25 + level / 2
     vectors["v(srcn)"] = 0.25 - level / 2
@@ -44,7 +44,7 @@ def bench_vectors(late_tap=None, levels=(-0.4, -0.4), late_node=None, fall_delay
             vectors[f"v(xcore.d{vco}_{name})"] = taps[name]
         late = late_node[1] if late_node and late_node[0] == vco else None
         for name, node in ring_nodes(time, period, late, fall_delay).items():
-            vectors[f"v(xcore.{name[0]}{vco}{name[1:]})"] = node
+            vectors[f"v(xcore.xvcos.{name[0]}{vco}{name[1:]})"] = node
     return vectors
 
 
@@ -136,7 +136,7 @@ def test_crossing_read_picks_the_worse_vco_in_either_order(tmp_path, late_vco):
     vectors = bench_vectors(late_node=(late_vco, "b1"), fall_delay=40e-12)
     other = "n" if late_vco == "p" else "p"
     for name, node in ring_nodes(vectors["time"], 1.5e-9 if other == "p" else 1.7e-9, "a2", 10e-12).items():
-        vectors[f"v(xcore.{name[0]}{other}{name[1:]})"] = node
+        vectors[f"v(xcore.xvcos.{name[0]}{other}{name[1:]})"] = node
     write_raw(tmp_path / "ring.raw", vectors)
     figures = ring.measure(tmp_path)
     period = {"p": 1.5e-9, "n": 1.7e-9}
@@ -148,7 +148,7 @@ def test_crossing_read_picks_the_worse_vco_in_either_order(tmp_path, late_vco):
 def test_crossing_read_fails_without_a_ring_node(tmp_path):
     print("ring bench: a missing ring node fails the run")
     vectors = bench_vectors()
-    del vectors["v(xcore.bn4)"]
+    del vectors["v(xcore.xvcos.bn4)"]
     write_raw(tmp_path / "ring.raw", vectors)
     with pytest.raises(RawError, match="bn4"):
         ring.measure(tmp_path)
@@ -157,7 +157,7 @@ def test_crossing_read_fails_without_a_ring_node(tmp_path):
 def test_crossing_read_fails_on_a_garbled_ring_node(tmp_path):
     print("ring bench: a ring node holding a value that is not finite fails the run")
     vectors = bench_vectors()
-    vectors["v(xcore.ap2)"][4000] = np.nan
+    vectors["v(xcore.xvcos.ap2)"][4000] = np.nan
     write_raw(tmp_path / "ring.raw", vectors)
     with pytest.raises(MeasurementError, match="not finite"):
         ring.measure(tmp_path)

@@ -19,12 +19,12 @@ def stair_run(levels, fp, fn, first=45e-9, each=26e-9):
     vectors = {"time": time, "v(vdda)": np.full(time.size, 1.2), "v(enable)": np.where(time > 5e-9, 1.2, 0.0),
                "v(srcp)": 0.25 + volts / 2, "v(srcn)": 0.25 - volts / 2}
     for vco, sign in (("p", 1), ("n", -1)):
-        vectors[f"i(@n.xcore.xgm.xout_{vco}.nsg13_lv_pmos[ids])"] = -(100e-6 + sign * 100e-6 * volts)
-        vectors[f"v(xcore.itail_{vco})"] = 0.7 + sign * 0.2 * volts
+        vectors[f"i(@n.xvcos.xgm.xout_{vco}.nsg13_lv_pmos[ids])"] = -(100e-6 + sign * 100e-6 * volts)
+        vectors[f"v(xvcos.itail_{vco})"] = 0.7 + sign * 0.2 * volts
     for vco, law in (("p", fp), ("n", fn)):
         cycles = np.cumsum(law(volts)) * STEP
         for name, value in taps_from_phase(time, cycles).items():
-            vectors[f"v(xcore.d{vco}_{name})"] = value
+            vectors[f"v(d{vco}_{name})"] = value
     return vectors
 
 

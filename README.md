@@ -187,7 +187,8 @@ extraction and the `ring_step` row of its own `ring_alone` bench, and every benc
 | `cells/` | the analog leaves, one hand-written SPICE subcircuit each |
 | `layout/tisel_rings.py` | the klayout.db script that draws the ring core with the kit's PCells |
 | `layout/plot_layout.py` | the script that renders the drawn core into `doc/tisel_rings_layout.png` |
-| `netlists/tisel_core.sp` | the analog core: the leaves with the kit buffers on enable, clock, count gate and sample |
+| `netlists/tisel_vcos.sp` | the two VCOs: the transconductor, the rings, the tap buffers and their bias, and the kit inverters on enable |
+| `netlists/tisel_core.sp` | the analog core: the VCOs, the phase latches, the counters and their dummies, and the kit buffers on clock, count gate and sample |
 | `netlists/tisel_top.sp` | the whole IP: the core, the bridges and `tisel_ctrl` in d_cosim |
 | `rtl/tisel_ctrl.sv` | the conversion logic, with its clock gates in `rtl/tisel_ctrl_clock_gate.sv`; `rtl/tisel_ctrl_cosim.sv` wraps it for d_cosim, logs each window and records the logic's inputs |
 | `rtl/tisel_model.sv` | the real-number model of the analog core (`doc/model.md`) |
