@@ -14,6 +14,7 @@ from .rawfile import read, transient
 from .waveform import MeasurementError, average, plateaus
 
 VCOS = Path("netlists/tisel_vcos.sp")
+CORE = Path("netlists/tisel_core.sp")
 GM_LINE = "xgm vdda vss vinp vinn ibias en enb itail_p itail_n tisel_gm"
 INPUTS = np.round(np.arange(-0.4, 0.40001, 0.05), 3)
 GROUPS = ((0, 9), (9, 17))
@@ -45,6 +46,24 @@ MATCH_WINDOWS = 6
 SNDR_CORNERS = ("typical", "slow", "fast")
 
 TAPS = " ".join(f"v(d{vco}_{name})" for vco in "pn" for name in phase.COMB)
+CORE_TAPS = " ".join(f"v(xcore.d{vco}_{name})" for vco in "pn" for name in phase.COMB)
+
+VCOS_ALONE = """* VCOs alone, since the latches and counters behind the tap buffers never reach the ring nodes
+xvcos vdda 0 vinp vinn ibias enable en enb
++ dp_a0 dp_a1 dp_a2 dp_a3 dp_a4 dp_b0 dp_b1 dp_b2 dp_b3 dp_b4
++ dn_a0 dn_a1 dn_a2 dn_a3 dn_a4 dn_b0 dn_b1 dn_b2 dn_b3 dn_b4 tisel_vcos
+"""
+
+# The taps' edges into the latches set the step fractions and the rise skew, so the ring deck
+# keeps the whole core with the latches and counters loading them.
+WHOLE_CORE = """* count gate held open, so the counted taps drive running dividers
+vgate gatesrc 0 {vddd}
+
+* logic absent: clock and sample held low
+xcore vdda vddd 0 vinp vinn ibias 0 enable gatesrc 0 clk_logic enable_logic
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19
++ c0 c1 c2 c3 c4 c5 c6 c7 tisel_core
+"""
 
 
 def stair(values, scale=1.0, first=FIRST, step=STEP):
@@ -63,6 +82,7 @@ def includes(header, netlist):
 BENCH = """
 * supplies
 vsa vdda 0 {{vdd}}
+vsd vddd 0 {{vddd}}
 vsb vbias 0 {{vdd}}
 
 * bias current from the analog supply through a PMOS mirror
@@ -75,11 +95,7 @@ vib bout ibias 0
 ven ensrc 0 pwl(0 0 5n 0 5.1n {{vdd}})
 ren ensrc enable 50
 
-* VCOs alone, since the latches and counters behind the tap buffers never reach the ring nodes
-xvcos vdda 0 vinp vinn ibias enable en enb
-+ dp_a0 dp_a1 dp_a2 dp_a3 dp_a4 dp_b0 dp_b1 dp_b2 dp_b3 dp_b4
-+ dn_a0 dn_a1 dn_a2 dn_a3 dn_a4 dn_b0 dn_b1 dn_b2 dn_b3 dn_b4 tisel_vcos
-
+{instance}
 .control
 save v(vdda) v(enable) {saves} {taps}
 tran 10p {stop:.3f}n 0 50p uic
@@ -97,11 +113,11 @@ def transfer_deck(header, netlist, root, inputs):
     return ("* tisel model bench, core at DC inputs\n" + includes(header, netlist)
             + f".include \"{root / VCOS}\"\n\n* input stair through 1 kOhm per side\n"
             + f"vsp srcp 0 pwl({positive})\nvsn srcn 0 pwl({negative})\nrsp srcp vinp 1k\nrsn srcn vinn 1k\n"
-            + BENCH.format(saves="v(srcp) v(srcn)", taps=TAPS, stop=stop * 1e9, raw="core.raw"))
+            + BENCH.format(instance=VCOS_ALONE, saves="v(srcp) v(srcn)", taps=TAPS, stop=stop * 1e9, raw="core.raw"))
 
 
 def ring_deck(header, netlist, root, currents):
-    """The VCOs with their transconductor replaced by a current stair into each tail, P rising and N falling."""
+    """The core with its transconductor replaced by a current stair into each tail, P rising and N falling."""
     text = (root / VCOS).read_text()
     if text.count(GM_LINE) != 1:
         raise MeasurementError(f"{VCOS} must hold the line '{GM_LINE}' once")
@@ -116,11 +132,12 @@ def ring_deck(header, netlist, root, currents):
     markers = (stair(list(currents), 1e4, RING_FIRST, RING_STEP)[0],
                stair(list(currents[::-1]), 1e4, RING_FIRST, RING_STEP)[0])
     return ("* tisel model bench, rings on a tail current stair\n" + includes(header, netlist) + core
+            + f".include \"{root / CORE}\"\n"
             + "\n* tail current markers, 1 V for 100 uA\n"
             + f"vmark_p mark_p 0 pwl({markers[0]})\nvmark_n mark_n 0 pwl({markers[1]})\n"
             + "rsp vinp 0 1k\nrsn vinn 0 1k\n"
-            + BENCH.format(saves="v(mark_p) v(mark_n) v(xvcos.itail_p) v(xvcos.itail_n)", taps=TAPS,
-                           stop=stop * 1e9, raw="rings.raw"))
+            + BENCH.format(instance=WHOLE_CORE, saves="v(mark_p) v(mark_n) v(xcore.xvcos.itail_p) v(xcore.xvcos.itail_n)",
+                           taps=CORE_TAPS, stop=stop * 1e9, raw="rings.raw"))
 
 
 GM_BODY = """
@@ -221,7 +238,7 @@ def ring_levels(plot):
     release = frequencies.release_time(plot)
     found = {}
     for vco in model_fit.VCOS:
-        taps = {name: plot[f"v(d{vco}_{name})"] for name in phase.COMB}
+        taps = {name: plot[f"v(xcore.d{vco}_{name})"] for name in phase.COMB}
         times, positions = phase.comb_edges(plot.time, taps, level)
         steps = plateaus(plot.time, plot[f"v(mark_{vco})"], 1e-6, RING_STEP - 2e-9)
         if len(steps) != RING_LEVELS:
@@ -233,7 +250,7 @@ def ring_levels(plot):
             rows.append({
                 "current": marker * 1e-4,
                 "frequency": phase.frequency(*chosen),
-                "volts": average(plot.time, plot[f"v(xvcos.itail_{vco})"], start, end),
+                "volts": average(plot.time, plot[f"v(xcore.xvcos.itail_{vco})"], start, end),
                 "fractions": model_fit.step_fractions(*chosen),
                 "skew": model_fit.rise_skew(plot.time, taps, level, *chosen),
             })

@@ -31,6 +31,7 @@ def test_ring_deck_replaces_the_transconductor(tmp_path):
     assert model_bench.GM_LINE not in deck
     assert "itest_p vdda itail_p pwl(0.000n 0 5.000n 0 6.000n 5e-05 31.000n 5e-05 32.000n 7e-05 45.000n 7e-05 " in deck
     assert "itest_n vdda itail_n pwl(0.000n 0 5.000n 0 6.000n 0.00015 " in deck
+    assert "netlists/tisel_core.sp" in deck and " tisel_core\n" in deck
 
 
 def test_ring_deck_without_the_transconductor_line_fails(tmp_path):
@@ -57,9 +58,9 @@ def ring_run(path, currents, frequency_of, skew=0.0):
             shifted = taps_from_phase(time - skew, cycles)
             taps = {name: np.where(taps[name] > 0.6, shifted[name], taps[name]) for name in taps}
         vectors[f"v(mark_{vco})"] = marker
-        vectors[f"v(xvcos.itail_{vco})"] = 0.3 + 2000.0 * current
+        vectors[f"v(xcore.xvcos.itail_{vco})"] = 0.3 + 2000.0 * current
         for name in phase.COMB:
-            vectors[f"v(d{vco}_{name})"] = taps[name]
+            vectors[f"v(xcore.d{vco}_{name})"] = taps[name]
     write_raw(path, vectors)
     return transient(path)
 

@@ -363,6 +363,13 @@ and the power by 1.0%. xtrtol 3 holds every figure at both corners, so the whole
 | `analog_power_mw` | 1.020 | -0.02% | +0.03% | +0.04% | 1.506 | +0.03% | +0.05% | |
 | `power_mw` | 1.965 | +0.63% | +0.36% | -0.22% | 2.790 | +0.13% | +1.01% | 1% |
 
+xtrtol 5 was tried on the same circuit (commit 2a27467 with `set xtrtol=5`), `adc_wake` at typical
+and at fast side by side, against the trtol 1 runs above. At typical every figure held: `steps_p`
+-0.077%, `steps_n` -0.013%, code 675 (-1), `first_error_pct` 0.051%, `skew_ps` 13.21 and power
+1.961 mW (-0.22%). At fast the steps moved by -0.056% and -0.013%, the code by -1 and `skew_ps` by
++0.4%, but the power moved by +1.14% (2.822 mW), all of it in the logic's share, so the decks stay at
+xtrtol 3.
+
 ### Cuts
 
 Each bench simulates only what its figures need, and each cut was checked side by side against the
@@ -376,6 +383,17 @@ longer run of the same circuit. The first four were read from the CI run of comm
 | `adc_wake` | two windows, 430 ns, to one, 230 ns | settled code from the last 40 ns of the first window within 0.04 steps of the second window's tap advance, power within 0.4% |
 | `adc_wake`, `adc_convert`, `adc_restart` | trtol 1 to 3 (`xtrtol=3`) | see the tables above |
 | `adc_restart` | enable dropped in cycle 9 of the first window, 370 ns, to cycle 3, 310 ns | steps over the window after the restart by 0.007 steps, code 300 in both, code truth 0.592 and 0.597 LSB, CPU from 1227 s to 1017 s |
+| `transfer`, `offset`, `model` | the VCOs alone (`netlists/tisel_vcos.sp`): the latches, counters and dummies behind the tap buffers left out | `transfer` at slow: INL from 0.124% to 0.156%, span from 352.6 to 353.0 MHz, CPU from 618 s to 307 s; `model` at slow: `match_error_pct` from 0.309 to 0.283, `sndr_db` from 55.9 to 56.1, ngspice CPU from 14.8 to 7.1 minutes |
+| `offset` | zero read from 25 ns after enable to 14 ns, full scale 6 ns sooner, 52 to 36 ns | `offset_pct` of samples 1 to 3 from 0.679, 0.588 and 2.767% to 0.672, 0.626 and 2.769%, CPU of the three from 500 s to 331 s |
+
+The tap buffers load only the ring nodes, so nothing behind their outputs reaches the rings'
+frequency, and the VCO-only runs moved the figures by no more than a change of time steps does. The
+`ring` bench keeps the whole core, because its steps are read at the latch inputs with their real
+loads. The `transfer` pair is `signoff sim ... transfer --corner slow -j 1` on commit 9d2b8bb and on
+the code of f5ae0c8. The `model` pair is the CI run of 5491169 against `signoff sim ... model
+--corner slow` on f5ae0c8. The `offset` pair is `signoff sim ... offset --samples 3` of the 52 ns
+deck on 9d2b8bb and of the 36 ns deck on the whole core, side by side; the 36 ns deck on the VCOs
+alone was first run in the CI run below. Each shared the machine with other runs.
 
 At slow the 16 ns transfer gave 0.098% INL and 320.2 MHz of span against 0.112% and 320.5 MHz with
 20 ns steps. The `adc_restart` pair ran at typical at xtrtol 7 on commit 50eee9e, side by side.

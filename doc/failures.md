@@ -282,8 +282,10 @@ they were met.
 - **Tap buffer fault read as an error.** The planted fault that puts one tap buffer's tail gate on
   vss was caught on a copy at typical (24.9%), but in the CI run of 5491169 the faulted ring bench
   at slow stopped in its lock search and printed no figure, so the sign-off found no item that went
-  from pass to fail. The ring bench must still give its step figures when the rings never lock
-  (open, listed in `signoff/pending`).
+  from pass to fail. The ring bench now gives its step figures when the rings never lock, and then
+  gives as lock time the whole run after the release, a lower bound that fails `ring_startup`. On a
+  copy of commit 2a27467 with the fault applied, `signoff sim ... ring --corner slow` then read a
+  94.6% step and a 33.9 ns lock time.
 - **Whole-IP runs over their time limit.** The first core took 3.3 s of CPU per simulated ns (about
   1,400 PSP devices at about 10 us each per evaluation), and the whole IP with the logic's bridges
   about 6 s per ns, because each bridge event cuts the time step. Four windows would take about an
