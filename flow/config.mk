@@ -11,6 +11,10 @@ export SYNTH_HDL_FRONTEND = slang
 # Floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
+# Keep a free site beside every cell. The router's pin access works out each row of abutting
+# cells as one group, which took about 110 CPU s in global and again in detailed routing,
+# against 25 s with the gap.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Corners that the flow repairs, as the sign-off times them
 export CORNERS = slow fast
