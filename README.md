@@ -308,6 +308,32 @@ gave the same routed database, so `make flow` runs it on two threads.
 | 2 | 18.0 | 10.8 |
 | 1 | 19.3 | 19.6 |
 
+The detailed router's first pass used to leave 1,359 violations, nearly all Metal2 spacing and
+shorts, and it took six passes to reach none. The global router had put half the signal wire on
+Metal2, the layer that every pin via lands on, although Metal4 was almost empty. With Metal2's
+layer adjustment raised from 0.3 to 0.85 in `flow/fastroute.tcl` the vertical runs move to
+Metal4, and four passes clear the block. A free site beside every cell
+(`CELL_PAD_IN_SITES_DETAIL_PLACEMENT` in `flow/config.mk`) also cuts the router's pin access,
+which otherwise works out each row of abutting cells as one group, from about 110 to 25 CPU
+seconds in each of global and detailed routing. Every run below is `make flow` on two threads under `/usr/bin/time`, one at a time, with
+other simulations sharing the machine (load average about 9 for the first run and 13 to 29 for
+the others), so the two runs made at about the same load compare best. The capacitance is the
+sum of the `*D_NET` totals in `6_final.spef`, and the cell area is that of the 3,945 cells of
+`6_final.v`, the same in every run. The slacks are those of the `flow` bench.
+
+| Routing setting | Commit | CPU minutes | Minutes | Router passes | Violations after the first pass | Setup slack | Hold slack | Capacitance | Cell area |
+|---|---|---|---|---|---|---|---|---|---|
+| Metal2 at 0.3, no padding (before) | 2a27467 | 26.2 and 25.1 | 15.2 and 14.7 | 6 | 1,359 | 0.305 ns | 0.114 ns | 15.37 pF | 48,577 um2 |
+| Metal2 at 0.7, no padding | 2a27467, `fastroute.tcl` changed | 17.2 | 10.4 | 4 | 912 | 0.400 ns | 0.114 ns | 14.74 pF | 48,577 um2 |
+| Metal2 at 0.85, no padding | 2a27467, `fastroute.tcl` changed | 15.5 | 9.5 | 4 | 746 | 0.438 ns | 0.110 ns | 14.48 pF | 48,577 um2 |
+| Metal2 at 0.85, a free site beside each cell (now) | 6034b44 | 12.2 and 14.7 | 7.9 and 9.4 | 4 | 685 | 0.390 ns | 0.113 ns | 15.12 pF | 48,577 um2 |
+
+The second run of each of the first and last rows ran at a load average of about 25, and at that
+load the present setting takes 41% less CPU time and 36% less time than the old one. Both runs of
+each setting gave the same `6_final.odb` and `6_final.v` and the same figures. The padding costs
+about 4% more wire capacitance than Metal2 at 0.85 alone, which is still 1.6% below the old
+block. The logic's power in `adc_wake` was not rerun on the new block.
+
 ### Transient tolerance of the whole IP
 
 The first comparison ran on the single-ended tap buffer. `adc_wake` was run over its full window at typical and
