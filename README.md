@@ -326,11 +326,11 @@ sum of the `*D_NET` totals in `6_final.spef`, and the cell area is that of the 3
 | Metal2 at 0.3, no padding (before) | 2a27467 | 26.2 and 25.1 | 15.2 and 14.7 | 6 | 1,359 | 0.305 ns | 0.114 ns | 15.37 pF | 48,577 um2 |
 | Metal2 at 0.7, no padding | 2a27467, `fastroute.tcl` changed | 17.2 | 10.4 | 4 | 912 | 0.400 ns | 0.114 ns | 14.74 pF | 48,577 um2 |
 | Metal2 at 0.85, no padding | 2a27467, `fastroute.tcl` changed | 15.5 | 9.5 | 4 | 746 | 0.438 ns | 0.110 ns | 14.48 pF | 48,577 um2 |
-| Metal2 at 0.85, a free site beside each cell (now) | 6034b44 | 12.2 and 14.7 | 7.9 and 9.4 | 4 | 685 | 0.390 ns | 0.113 ns | 15.12 pF | 48,577 um2 |
+| Metal2 at 0.85, a free site beside each cell (now) | 6034b44 | 12.2, 14.7 and 12.4 | 7.9, 9.4 and 8.0 | 4 | 685 | 0.390 ns | 0.113 ns | 15.12 pF | 48,577 um2 |
 
 The second run of each of the first and last rows ran at a load average of about 25, and at that
-load the present setting takes 41% less CPU time and 36% less time than the old one. Both runs of
-each setting gave the same `6_final.odb` and `6_final.v` and the same figures. The padding costs
+load the present setting takes 41% less CPU time and 36% less time than the old one. Every run of
+a setting gave the same `6_final.odb` and `6_final.v` and the same figures. The padding costs
 about 4% more wire capacitance than Metal2 at 0.85 alone, which is still 1.6% below the old
 block. The logic's power in `adc_wake` was not rerun on the new block.
 
