@@ -328,3 +328,13 @@ they were met.
   lowest level at slow 0.107% fast, because that ring was still settling from its wake, and an 8 ns
   reading held less than two of its 243 MHz periods. The first level is now read from 16 ns after
   `enable`, and every level on 10 ns.
+- **Model skew moved with the VCOs alone.** With the latches, counters and dummies left out of the
+  model bench's ring deck, the taps rose faster into their lighter load, and the rise skew read
+  262.7 ps against 274.8 ps at typical (commit f5ae0c8). The frequencies held within 0.03%. The
+  ring deck now keeps the whole core, and its skew read 274.8 ps again. Only the 17-input runs,
+  which read frequencies alone, simulate the VCOs without the readout.
+- **Metal2 congestion in the routed logic.** The global router put about half the signal wire on
+  Metal2, where every pin via also lands, and the detailed router needed six passes from 1,359
+  violations, 15 of the flow's 19 CPU minutes in CI. Metal2's routing adjustment was raised from
+  0.3 to 0.85 and every cell got one free site beside it, so the router needs four passes and
+  the flow took 12.4 instead of 26.2 CPU minutes on the same machine (README, flow run time).
