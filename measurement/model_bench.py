@@ -43,7 +43,7 @@ SINE_PARTS = 4
 TRAINING_INPUTS = np.linspace(-0.42, 0.42, 85)
 TRAINING_WINDOWS = 40
 MATCH_WINDOWS = 6
-SNDR_CORNERS = ("typical", "slow", "fast")
+SNDR_CORNERS = ("slow",)
 
 TAPS = " ".join(f"v(d{vco}_{name})" for vco in "pn" for name in phase.COMB)
 CORE_TAPS = " ".join(f"v(xcore.d{vco}_{name})" for vco in "pn" for name in phase.COMB)

@@ -127,12 +127,14 @@ reads `model/typical.params`, gave no failure and no unknown output on these par
 
 ## SNDR
 
-At every corner the bench runs the model with `tisel_ctrl` on a -1 dBFS coherent sine near 1 MHz
-(bin 1637 of 8192 windows at 5 MS/s), converted as four consecutive stretches side by side. A
+At slow, where the specification holds the SNDR, the bench runs the model with `tisel_ctrl` on a
+-1 dBFS coherent sine near 1 MHz (bin 1637 of 8192 windows at 5 MS/s), converted as four
+consecutive stretches side by side. A
 64-entry table with linear interpolation is trained on the model's own DC transfer at 85 inputs, and
 maps raw codes to the line through the codes at -0.4 V and +0.4 V. The training runs beside the
 sine, because the table is applied afterwards. The bench prints `sndr_db` through the table and
-`sndr_raw_db` without it, and the specification holds `sndr_db` at slow.
+`sndr_raw_db` without it. `make model CORNER=typical` or `CORNER=fast` gives the same figures
+at the other corners.
 
 `make model` (slow unless `CORNER` is given) repeats the table and sine conversion from the
 committed `model/CORNER.params`. Confined to one core at slow, it took 139 s and 116 s of CPU on
