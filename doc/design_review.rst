@@ -226,8 +226,10 @@ for none), and the bench or test of this project that covers it.
      - major
      - The whole-IP decks set ``xtrtol=3``. xtrtol 7 held on the single-ended buffer, but on the
        crossing buffer it moved VCO P's steps by 0.116% and the code by 2 LSB at typical, while 3
-       held every figure at typical and fast.
-     - The xtrtol comparisons in the README (run time).
+       held every figure at typical and fast. xtrtol 5 moved the power at fast by 1.14%. The
+       benches that read only the VCO frequencies (``transfer``, ``offset`` and the model's runs
+       at the 17 inputs) simulate the VCOs without the latches and counters, at half the cost.
+     - The xtrtol comparisons and the cuts in the README (run time).
    * - E1
      - Five crossing buffers that use both output edges put half the comb on rising edges, which
        the dividers, the ripple counters and the falling-edge decoder cannot use, and on the

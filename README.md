@@ -23,7 +23,7 @@ are equal whatever the rise and fall delays are.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 5491169 (`signoff run` on
+Every figure below comes from the clean-clone run of `.ci/run` on commit RUNTAG (`signoff run` on
 both configurations), unless the Run column names another. The source "extracted rings" means the
 drawn ring core with its extracted capacitance and every other block as its schematic with
 estimated wire loads, and "model" the real-number model (`doc/model.md`) with the RTL of the logic.
@@ -31,46 +31,46 @@ A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Corner | Source | Run | State |
 |---|---|---|---|---|---|---|
-| phase_step | at most 15% | 0.89%, 2.61%, 1.07% | typical, slow, fast | extracted rings | CI | met |
-| phase_step_mismatch | at most 15% in each of 10 samples | 25.7% to 46.7% in samples 3, 5, 8, 9 and 10; no figure in the other five, whose steps broke the bench's lock search | typical | extracted rings | CI | open: unmet after three attempts with the crossing buffer |
-| ring_startup | at most 20 ns | 7.6, 11.7, 6.1 ns | typical, slow, fast | extracted rings | CI | met |
+| phase_step | at most 15% | 0.93%, 2.61%, 1.05% | typical, slow, fast | extracted rings | CI | met |
+| phase_step_mismatch | at most 15% in each of 10 samples | 23.6% to 95.7%; in samples 3, 8, 9 and 10 the steps never came within half a step of even | typical | extracted rings | CI | open: unmet after three attempts with the crossing buffer |
+| ring_startup | at most 20 ns | 7.6, 11.7, 6.1 ns (34 ns, the whole run, in samples 3, 8, 9 and 10, which the row does not judge) | typical, slow, fast | extracted rings | CI | met |
 | ring_step (ring core alone) | at most 15% | 0.34%, 0.73%, 0.48% | typical, slow, fast | extracted | CI | met |
 | vco_coupling (ring core alone) | at most 0.01 fF | 0 fF | extraction | extracted | CI | met |
-| tuning_span | at least 300 MHz at slow | 352.6 MHz | slow | extracted rings | CI | met |
-| tuning_span (for reference) | | 374.1, 359.1 MHz | typical, fast | extracted rings | CI | |
-| raw_inl | at most 3% | 0.266%, 0.124%, 0.176% | typical, slow, fast | extracted rings | CI | met |
+| tuning_span | at least 300 MHz at slow | 353.0 MHz | slow | extracted rings | CI | met |
+| tuning_span (for reference) | | 374.0, 359.4 MHz | typical, fast | extracted rings | CI | |
+| raw_inl | at most 3% | 0.282%, 0.156%, 0.138% | typical, slow, fast | extracted rings | CI | met |
 | raw_inl_stretch | at most 1% (stretch) | as raw_inl | every corner | extracted rings | CI | met |
-| offset | 3 sigma of 10 samples (stretch) | -9.4% to +9.9% of full scale (mean +0.29%, sigma 3.22%); samples from -6.4% to +4.6% | typical | extracted rings | CI | reported |
+| offset | 3 sigma of 10 samples (stretch) | -9.3% to +9.9% of full scale (mean +0.29%, sigma 3.20%); samples from -6.4% to +4.5% | typical | extracted rings | CI | reported |
 | noise | estimate from .noise (stretch) | 286, 273, 352 uV | typical, slow, fast | schematic | CI | reported |
 | wake_code | at most 1% | 0.022%, 0.038%, 0.096% | typical, slow, fast | extracted rings | CI | met |
 | code_truth | at most 1.5 LSB | 0.32, 0.64, 0.75 LSB | typical, slow, fast | extracted rings | CI | met |
 | decoders_agree | 0 | 0 (1, 0 and 2 decoder pairs compared) | typical, slow, fast | extracted rings | CI | met |
-| code_truth_typical | at most 1.5 LSB | 0.68 LSB | typical | extracted rings | CI | met |
+| code_truth_typical | at most 1.5 LSB | 0.66 LSB | typical | extracted rings | CI | met |
 | monotonic | 0 reversals | 0 | typical | extracted rings | CI | met |
-| restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.90 LSB | typical | extracted rings | CI | met |
-| power | at most 1.6 mW | 1.97 mW: 1.02 analog, 0.01 kit buffers, 0.94 routed logic | typical | extracted rings and routed logic | CI | open: unmet after three attempts |
+| restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.91 LSB | typical | extracted rings | CI | met |
+| power | at most 1.6 mW | 1.96 mW: 1.02 analog, 0.01 kit buffers, 0.93 routed logic | typical | extracted rings and routed logic | CI | open: unmet after three attempts |
 | pd_current | at most 2 uA at fast | 1.24 uA | fast | extracted rings | CI | met |
 | pd_floating | 0 nodes | 0 | every corner | extracted rings | CI | met |
 | logic_leakage | reported (stretch) | 0.21 uA | fast | extracted rings | CI | kit buffers on vddd only |
-| model_match | at most 1% of span | 0.234%, 0.309%, 0.201% | typical, slow, fast | model and extracted rings | CI | met |
-| model_sndr | at least 52 dB | 55.9 dB (54.7 dB without the LUT) | slow | model | CI | met |
-| model_sndr_stretch | at least 55 dB (stretch) | 55.9 dB | slow | model | as model_sndr | met |
+| model_match | at most 1% of span | 0.236%, 0.371%, 0.166% | typical, slow, fast | model and extracted rings | CI | met |
+| model_sndr | at least 52 dB | 55.8 dB (54.7 dB without the LUT) | slow | model | CI | met |
+| model_sndr_stretch | at least 55 dB (stretch) | 55.8 dB | slow | model | as model_sndr | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (905 windows) | once | model and RTL | CI | met |
-| flow_setup, flow_hold | at least 0 ns | 0.305 ns (slow), 0.114 ns (fast) | slow and fast Liberty, 5% derate | routed logic | CI | met |
+| flow_setup, flow_hold | at least 0 ns | 0.390 ns (slow), 0.113 ns (fast) | slow and fast Liberty, 5% derate | routed logic | CI | met |
 | flow_route | 0 | 0 | once | routed logic | CI | met |
 
 The `ring` bench prints two step figures for each VCO. `step_error_pct` is read at the latch
 inputs, after the tap buffers, and is the one the rows judge. `crossing_step_error_pct` is read
 where each ring node falls through its partner in the other ring, ahead of the buffers, so you can
 tell a ring fault from a buffer fault. In the CI run the crossings read 0.18%, 0.32% and 0.26% at
-typical, slow and fast, and 3.0% to 6.8% in the five mismatch samples that gave a figure. The rings
-meet the mismatch row, and the crossing tap buffer's own delay spread is what misses it (design
-failures, rings and tap buffers).
+typical, slow and fast, and 3.0% to 6.6% in the 10 mismatch samples. The rings meet the mismatch
+row, and the crossing tap buffer's own delay spread is what misses it (design failures, rings and
+tap buffers). Where the steps never come within half a step of even, the bench still gives them,
+and gives as lock time the whole run after the release.
 
-Four of the five planted faults were caught in that run: the pin switch (pd_current), the decoder
-guard (logic_bench), the doubled degeneration (model_sndr) and the seed plates (LVS of the ring core).
-The tap buffer's fault, a tail gate on vss, makes the ring bench at slow stop in its lock search, so
-the row reads as an error there and not as a fail. It stands in `signoff/pending`.
+All five planted faults were caught in that run: the pin switch (pd_current), the decoder guard
+(logic_bench), the doubled degeneration (model_sndr), the tap buffer's tail gate on vss
+(phase_step) and the seed plates (LVS of the ring core).
 
 At typical the five DC inputs of `adc_convert` gave codes -674, -341, 0, 341 and 674, in order.
 `adc_wake` converts one window after `enable` and reads the settled code from the rates of the taps

@@ -43,19 +43,20 @@ counted.
 
 ## Results
 
-`make flow` took 9.1 minutes on 8 cores in the clean-clone `.ci/run` of commit 7d890f3, which
-made every figure below.
+`make flow` took 6.1 minutes and 8.9 CPU minutes on two threads in the clean-clone `.ci/run` of
+commit RUNTAG, which made every figure below.
 
 | Figure | Value |
 |---|---|
-| `setup_slack_ns` | 0.305 ns (slow) |
-| `hold_slack_ns` | 0.114 ns (fast) |
+| `setup_slack_ns` | 0.390 ns (slow) |
+| `hold_slack_ns` | 0.113 ns (fast) |
 | `route_violations` | 0 |
-| `logic_power_mw` | 0.91 mW at typical |
-| `power_mw` | 1.86 mW at typical, against at most 1.6 mW |
+| `logic_power_mw` | 0.93 mW at typical |
+| `power_mw` | 1.96 mW at typical, against at most 1.6 mW |
 
-The split below comes from `report_power -instances`, run by hand on the same routed block and
-activity. Of the logic's 0.91 mW, the 64 ripple-counter registers take 0.33 mW, the 72 registers that
+The split below comes from `report_power -instances`, run by hand on the routed block and activity
+of commit 7d890f3, before Metal2's routing adjustment and the cell padding changed, and was not
+repeated. Of the logic's 0.91 mW then, the 64 ripple-counter registers take 0.33 mW, the 72 registers that
 capture the counters 0.11 mW, the clock tree 0.10 mW and the decoder's gates about 0.16 mW. With
 the flow's default tree of sg13g2_buf_16 the logic took 1.16 mW. OpenSTA lists the tree under
 combinational cells, because only a virtual clock is defined for the power report.
