@@ -23,7 +23,7 @@ are equal whatever the rise and fall delays are.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit RUNTAG (`signoff run` on
+Every figure below comes from the clean-clone run of `.ci/run` on commit 5568718 (`signoff run` on
 both configurations), unless the Run column names another. The source "extracted rings" means the
 drawn ring core with its extracted capacitance and every other block as its schematic with
 estimated wire loads, and "model" the real-number model (`doc/model.md`) with the RTL of the logic.
@@ -258,43 +258,48 @@ buffer's steps and codes moved too far (see below). Every deck runs at reltol
 `make test` must take at most 60 minutes and 300 CPU minutes on 8 cores, and at most half the CPU
 time of commit ae9ece8 on the machine where it is measured. The CPU time is the `time` line that
 `.ci/run` prints, summed over every process. Each new clean-clone run of `.ci/run` is added as a
-row. Commit ae9ece8 was not timed again as a whole on this machine, so the design review's
-clean-clone run of it (301 CPU minutes) is the reference, and half of it is about 150 CPU minutes.
-Its `adc_wake` at typical took 25.4 CPU minutes here at trtol 1 with other runs sharing the
-machine, against about 18 minutes to which the review's 100 ns run scales.
+row.
 
 | Run | Commit | Machine | `make test` | CPU time | Sign-off of `signoff/tisel.toml` |
 |---|---|---|---|---|---|
 | clean-clone `.ci/run` at landing | 7d890f3 (benches as at ae9ece8) | 8 cores, up to 17 processes sharing it | 105.0 min | 579 min | 93.6 min, its planted faults 5.9 |
 | clean-clone `.ci/run` of the design review (D11) | ae9ece8 | 8 cores, quieter | 57 min | 301 min | |
 | clean-clone `.ci/run`, crossing tap buffer, xtrtol 3 | 5491169 | 8 cores, other runs on 4 of them for its first 10 minutes | 71.1 min | 391 min | 53.1 min for the rows, its planted faults 5.6 (one not caught) |
+| clean-clone `.ci/run` on this machine | ae9ece8 | 8 cores, with the flow and simulations of this work on top (load average up to about 24) | 134.3 min | 397 min | rows failed: two `transfer` runs hit their 60-minute time-out |
+| clean-clone `.ci/run`, VCO-only frequency benches, new routing | ff5a157 | 8 cores, the run above still on 1 to 5 of them for its first 30 minutes | 57.3 min | 308 min | 46.8 min for the rows, its planted faults 3.7 |
+| clean-clone `.ci/run`, the same with the model's sine at slow only | 5568718 | 8 cores, nothing else running | 56.6 min | 318 min | 45.6 min for the rows, its planted faults 3.5 |
 
-The targets are not met, and the run failed on the planted fault of the tap buffer (`signoff/pending`). `make flow` took 11.7 minutes on two threads beside pytest before the
-sign-off could start. In the sign-off, the long runs overlapped, with up to 16 ngspice processes on
-the 8 cores, and `adc_restart`, which the configuration lists last, started only after about 29
-minutes and ran 24 minutes. The whole-IP runs at xtrtol 3 cost about 1.3 times their cost at
-xtrtol 7, which the crossing buffer does not allow (see below). On a 2-core machine the same work
-would take well over CI's 120 minutes.
+The run of 5568718 is within 60 minutes but not within 300 CPU minutes, and it is not half of any
+run of ae9ece8. The run of ae9ece8 on this machine shared it with other work and lost two runs to
+their time-out, so it is no reference, and the design review's 301 CPU minutes still stand as the
+reference (half of it, about 150 CPU minutes). The two runs of this release differ by 10 CPU
+minutes, more than the cut between them, so a run's CPU time varies by a few percent with what the
+machine shares. About 145 CPU minutes go to the nine whole-IP runs (`adc_wake` at three corners,
+`adc_convert` at five levels and `adc_restart`), which simulate about 2,200 ns of the whole IP at
+about 4 s of CPU per ns, nearly all of it in the kit's PSP devices. The sign-off starts its runs in
+the order of its rows, so `adc_restart`, whose rows follow the locked ones, started 23 minutes into
+the sign-off and ended it. `make flow` took 6.7 minutes on two threads beside pytest. On a 2-core
+machine the same work would take over CI's 120 minutes.
 
 ### Each bench
 
-The minutes are the wall time of each run in the clean-clone `.ci/run` on commit 5491169, read
-from the times of its run folder's files, with up to 16 processes sharing the 8 cores, so a run
-alone is faster. The `model` bench prints the CPU minutes of its own ngspice runs. The CPU minutes
-of the last column were measured with `signoff sim BENCH --corner C -j 1` and `/usr/bin/time`, one
-bench at a time on the commit named, with other runs sharing the machine.
+The minutes are the wall time of each run in the clean-clone `.ci/run` on commit 5568718, read
+from the times of its run folder's files, with up to 20 processes sharing the 8 cores, so a run
+alone is faster. The `model` bench prints the CPU minutes of its own runs. The CPU minutes of the
+last column were measured with `signoff sim BENCH --corner C` and `/usr/bin/time`, one bench at a
+time on the commit named, with other runs sharing the machine.
 
-| Bench | Simulated | Runs in the sign-off | Minutes each in CI of 5491169 | CPU minutes each, own run | Commit of the own run |
+| Bench | Simulated | Runs in the sign-off | Minutes each in CI of 5568718 | CPU minutes each, own run | Commit of the own run |
 |---|---|---|---|---|---|
-| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 1.0 to 2.1 | 1.7 typical, 1.3 slow, 2.3 fast, 1.8 per sample | 161c91c (single-ended buffer) |
-| `offset` (core, zero then full scale) | 52 ns | 10 samples | 2.3 to 3.4 | 2.6 per sample | af78968 (single-ended buffer) |
-| `transfer` (core, 17 inputs) | 296 ns | 3 corners | 11.4 to 33.5 | 15.8 typical, 12.4 slow, 19.4 fast | af78968 and 161c91c (single-ended buffer) |
+| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 1.5 to 2.9 | 2.0 typical | f5ae0c8 |
+| `offset` (VCOs alone, zero then full scale) | 36 ns | 10 samples | 0.8 to 1.6 | 1.8 per sample on the whole core | 2a27467 with the 36 ns deck |
+| `transfer` (VCOs alone, 17 inputs) | 296 ns | 3 corners | 7.9 to 20.9 | 5.1 slow | f5ae0c8 |
 | `noise` | .noise | 3 corners | under 0.1 | under 0.1 | af78968 |
-| `powerdown` (two cores) | 102.5 ns | 3 corners | 1.0 to 1.1 | 0.5 at each corner | af78968 and 161c91c |
-| `adc_wake` (whole IP, one window, then the routed logic's power) | 230 ns | 3 corners | 19.7 to 34.2 | 14.4 typical, 16.8 fast at xtrtol 3 | c0bcc1d (crossing buffer) |
-| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 32.1 for the five | 12.4 to 14.0 per level at xtrtol 7 | 14960fe (single-ended buffer) |
-| `adc_restart` (whole IP, enable dropped for a cycle) | 310 ns | typical | 24.4 | 16.9 at xtrtol 7 | cd68201 (single-ended buffer) |
-| `model` (block runs, the core at 17 inputs, the model in Icarus) | 101 ns of rings, two core runs of 168 and 152 ns | 3 corners | 13.0 to 19.4, with 23.5, 14.8 and 29.3 CPU minutes of ngspice (printed by the bench) | 21.3 typical, 13.6 slow, 26.4 fast | d3b9b73 (crossing buffer) |
+| `powerdown` (two cores) | 102.5 ns | 3 corners | 1.0 to 1.3 | 0.7 fast | f5ae0c8 |
+| `adc_wake` (whole IP, one window, then the routed logic's power) | 230 ns | 3 corners | 20.7 to 30.5 | 14.4 typical, 16.8 fast at xtrtol 3 | c0bcc1d (crossing buffer) |
+| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 29.5 for the five | 12.4 to 14.0 per level at xtrtol 7 | 14960fe (single-ended buffer) |
+| `adc_restart` (whole IP, enable dropped for a cycle) | 310 ns | typical | 26.0 | 16.9 at xtrtol 7 | cd68201 (single-ended buffer) |
+| `model` (block runs on the core, the VCOs alone at 17 inputs, the model in Icarus) | 101 ns of rings, two runs of 168 and 152 ns | 3 corners | 8.6 to 11.4, with 15.5, 12.5 and 18.9 CPU minutes (printed by the bench) | 9.7 slow | f5ae0c8 |
 | `logic` (Icarus) | 270 model runs | once | 0.8 | not run | |
 | `flow` (OpenSTA at slow and fast) | none | once | 0.1 | not run | |
 | `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | 0.6 to 0.7 | not run | |
@@ -419,7 +424,7 @@ loads. The `transfer` pair is `signoff sim ... transfer --corner slow -j 1` on c
 the code of f5ae0c8. The `model` pair is the CI run of 5491169 against `signoff sim ... model
 --corner slow` on f5ae0c8. The `offset` pair is `signoff sim ... offset --samples 3` of the 52 ns
 deck on 9d2b8bb and of the 36 ns deck on the whole core, side by side; the 36 ns deck on the VCOs
-alone was first run in the CI run below. Each shared the machine with other runs.
+alone was first run in the CI run of ff5a157. Each shared the machine with other runs.
 
 At slow the 16 ns transfer gave 0.098% INL and 320.2 MHz of span against 0.112% and 320.5 MHz with
 20 ns steps. The `adc_restart` pair ran at typical at xtrtol 7 on commit 50eee9e, side by side.

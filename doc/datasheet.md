@@ -94,40 +94,40 @@ with `valid` at the start of the next one. The first code therefore comes 220 to
 Every figure below names its corner, its source and the run that made it. The source is "model"
 for the real-number model, "schematic" for transistor-level blocks with estimated wire loads, and
 "extracted" for runs in which the drawn ring core is simulated from its extraction and every other
-analog block as its schematic. "CI RUNTAG" is the clean-clone `.ci/run` of commit RUNTAG. A
+analog block as its schematic. "CI 5568718" is the clean-clone `.ci/run` of commit 5568718. A
 figure marked unmet misses the specification's limit and is listed in `signoff/pending`.
 
 | Parameter | Limit | Figure | Unit | Corner | Source | Run |
 |---|---|---|---|---|---|---|
-| Phase step error, worst | at most 15 | 0.93, 2.61, 1.05 | % of period/10 | typical, slow, fast | extracted | CI RUNTAG |
-| Phase step error, 10 mismatch samples | at most 15 | 23.6 to 95.7 (unmet) | % of period/10 | typical | extracted | CI RUNTAG |
-| Ring start-up, enable to anti-phase lock | at most 20 | 7.6, 11.7, 6.1 | ns | typical, slow, fast | extracted | CI RUNTAG |
-| Differential tuning span | at least 300 at slow | 374, 353, 359 | MHz | typical, slow, fast | extracted | CI RUNTAG |
-| Raw INL, end-point line, 17 inputs | at most 3 | 0.282, 0.156, 0.138 | % of full scale | typical, slow, fast | extracted | CI RUNTAG |
-| Offset before correction, mean +/- 3 sigma of 10 samples | reported | -9.3 to +9.9 | % of full scale | typical | extracted | CI RUNTAG |
-| Input-referred noise (estimate from .noise) | reported | 286, 273, 352 | uV | typical, slow, fast | schematic | CI RUNTAG |
-| First-window code error after `enable` | at most 1 | 0.022, 0.038, 0.096 | % of full scale | typical, slow, fast | extracted | CI RUNTAG |
-| Decoded count against tap phase | at most 1.5 | 0.32, 0.64, 0.75 | LSB | typical, slow, fast | extracted | CI RUNTAG |
-| Decoded count against tap phase, five inputs | at most 1.5 | 0.66 | LSB | typical | extracted | CI RUNTAG |
-| Code reversals, five rising inputs | 0 | 0 | | typical | extracted | CI RUNTAG |
-| Ring A and ring B decoder disagreements | 0 | 0 | | typical, slow, fast | extracted | CI RUNTAG |
-| Restart after a one-cycle `enable` drop, unknown cycles | 0 | 0 | | typical | extracted | CI RUNTAG |
-| Restart, decoded count against tap phase | at most 1.5 | 0.91 | LSB | typical | extracted | CI RUNTAG |
-| Analog power, `vdda` and `ibias` | | 1.02 | mW | typical | extracted | CI RUNTAG |
-| Power while converting, both supplies and logic | at most 1.6 | 1.96 (unmet) | mW | typical | extracted and routed logic | CI RUNTAG |
-| Logic power, routed netlist with parasitics | | 0.93 | mW | typical | routed logic | CI RUNTAG |
-| Power-down current, analog | at most 2 | 1.24 | uA | fast | extracted | CI RUNTAG |
-| Power-down logic supply current | reported | 0.21 | uA | fast | extracted | CI RUNTAG |
-| Floating nodes in power-down | 0 | 0 | | typical, slow, fast | extracted | CI RUNTAG |
-| Largest capacitance between the two VCOs | at most 0.01 | 0 | fF | extraction | extracted | CI RUNTAG |
-| Model against transistors, differential frequency | at most 1 | 0.236, 0.371, 0.166 | % of span | typical, slow, fast | model and extracted | CI RUNTAG |
-| SNDR, -1 dBFS sine near 1 MHz, with 64-entry LUT | at least 52 | 55.8 | dB | slow | model | CI RUNTAG |
-| SNDR, the same without the LUT | | 54.7 | dB | slow | model | CI RUNTAG |
-| Logic bench failures | 0 | 0 (905 windows) | | | RTL and model | CI RUNTAG |
-| Unknown logic outputs after reset | 0 | 0 | | | RTL and model | CI RUNTAG |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 0.390 (slow) | ns | slow, fast | routed logic | CI RUNTAG |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.113 (fast) | ns | slow, fast | routed logic | CI RUNTAG |
-| Router violations | 0 | 0 | | | routed logic | CI RUNTAG |
+| Phase step error, worst | at most 15 | 0.93, 2.61, 1.05 | % of period/10 | typical, slow, fast | extracted | CI 5568718 |
+| Phase step error, 10 mismatch samples | at most 15 | 23.6 to 95.7 (unmet) | % of period/10 | typical | extracted | CI 5568718 |
+| Ring start-up, enable to anti-phase lock | at most 20 | 7.6, 11.7, 6.1 | ns | typical, slow, fast | extracted | CI 5568718 |
+| Differential tuning span | at least 300 at slow | 374, 353, 359 | MHz | typical, slow, fast | extracted | CI 5568718 |
+| Raw INL, end-point line, 17 inputs | at most 3 | 0.282, 0.156, 0.138 | % of full scale | typical, slow, fast | extracted | CI 5568718 |
+| Offset before correction, mean +/- 3 sigma of 10 samples | reported | -9.3 to +9.9 | % of full scale | typical | extracted | CI 5568718 |
+| Input-referred noise (estimate from .noise) | reported | 286, 273, 352 | uV | typical, slow, fast | schematic | CI 5568718 |
+| First-window code error after `enable` | at most 1 | 0.022, 0.038, 0.096 | % of full scale | typical, slow, fast | extracted | CI 5568718 |
+| Decoded count against tap phase | at most 1.5 | 0.32, 0.64, 0.75 | LSB | typical, slow, fast | extracted | CI 5568718 |
+| Decoded count against tap phase, five inputs | at most 1.5 | 0.66 | LSB | typical | extracted | CI 5568718 |
+| Code reversals, five rising inputs | 0 | 0 | | typical | extracted | CI 5568718 |
+| Ring A and ring B decoder disagreements | 0 | 0 | | typical, slow, fast | extracted | CI 5568718 |
+| Restart after a one-cycle `enable` drop, unknown cycles | 0 | 0 | | typical | extracted | CI 5568718 |
+| Restart, decoded count against tap phase | at most 1.5 | 0.91 | LSB | typical | extracted | CI 5568718 |
+| Analog power, `vdda` and `ibias` | | 1.02 | mW | typical | extracted | CI 5568718 |
+| Power while converting, both supplies and logic | at most 1.6 | 1.96 (unmet) | mW | typical | extracted and routed logic | CI 5568718 |
+| Logic power, routed netlist with parasitics | | 0.93 | mW | typical | routed logic | CI 5568718 |
+| Power-down current, analog | at most 2 | 1.24 | uA | fast | extracted | CI 5568718 |
+| Power-down logic supply current | reported | 0.21 | uA | fast | extracted | CI 5568718 |
+| Floating nodes in power-down | 0 | 0 | | typical, slow, fast | extracted | CI 5568718 |
+| Largest capacitance between the two VCOs | at most 0.01 | 0 | fF | extraction | extracted | CI 5568718 |
+| Model against transistors, differential frequency | at most 1 | 0.236, 0.371, 0.166 | % of span | typical, slow, fast | model and extracted | CI 5568718 |
+| SNDR, -1 dBFS sine near 1 MHz, with 64-entry LUT | at least 52 | 55.8 | dB | slow | model | CI 5568718 |
+| SNDR, the same without the LUT | | 54.7 | dB | slow | model | CI 5568718 |
+| Logic bench failures | 0 | 0 (905 windows) | | | RTL and model | CI 5568718 |
+| Unknown logic outputs after reset | 0 | 0 | | | RTL and model | CI 5568718 |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 0.390 (slow) | ns | slow, fast | routed logic | CI 5568718 |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.113 (fast) | ns | slow, fast | routed logic | CI 5568718 |
+| Router violations | 0 | 0 | | | routed logic | CI 5568718 |
 | Ring core area | | 3057 | um2 | | drawn | `make layout` |
 
 The model's SNDR leaves out the circuit's noise, and the noise figure above is an estimate from
@@ -156,7 +156,7 @@ every row that the benches judge.
 ## Typical performance curves
 
 The curves are drawn by `python3 -m measurement.datasheet_plots RUN` (`make plots`) from the raw
-files of a sign-off run. The pictures below were drawn from CI RUNTAG, and each PNG names its
+files of a sign-off run. The pictures below were drawn from CI 5568718, and each PNG names its
 source in a comment.
 
 ![Differential frequency and raw INL at each corner](tisel_transfer.png)

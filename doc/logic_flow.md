@@ -43,8 +43,8 @@ counted.
 
 ## Results
 
-`make flow` took 6.1 minutes and 8.9 CPU minutes on two threads in the clean-clone `.ci/run` of
-commit RUNTAG, which made every figure below.
+`make flow` took 6.7 minutes and 9.8 CPU minutes on two threads in the clean-clone `.ci/run` of
+commit 5568718, which made every figure below.
 
 | Figure | Value |
 |---|---|
