@@ -338,3 +338,9 @@ they were met.
   violations, 15 of the flow's 19 CPU minutes in CI. Metal2's routing adjustment was raised from
   0.3 to 0.85 and every cell got one free site beside it, so the router needs four passes and
   the flow took 12.4 instead of 26.2 CPU minutes on the same machine (README, flow run time).
+- **Sign-off over its CPU time.** The clean-clone `.ci/run` of 5568718 took 56.6 minutes but 318
+  CPU minutes, against at most 300, after three cuts recorded in the README (the whole-IP decks at
+  xtrtol 3, the VCO-only frequency benches and the offset read 14 ns after enable, and the flow's
+  Metal2 adjustment and cell padding). xtrtol 5 was tried and moved the power at fast by 1.14%.
+  The nine whole-IP runs alone take about 145 CPU minutes, so the target needs cheaper whole-IP
+  runs (fewer devices per tap in the buffers and latches) or fewer of them. Open.
