@@ -12,7 +12,11 @@ At `fast_slow_passives` (fast devices, 1.32 V, 105 C, wcs resistors and capacito
 tap buffers of VCO N miss edges, so `ring`, `transfer` and `adc_wake` stop with comb edges out of
 order and give no figure there. The buffers' tail current is set by the rppd resistor of
 `tisel_bias`, which is high at wcs, while the fast devices run VCO N near its top frequency (design
-failures, rings and tap buffers). The other three crossings held every row that these benches judge.
+failures, rings and tap buffers). The tap buffers of the faster VCO also miss edges at full-scale
+input with fast devices, 1.08 V, 105 C and wcs resistors and capacitors, so the converter does not
+work there either; that crossing is not one of the corners of `corners/crossed.toml`, and no figure
+for it stands in the tables below. No row of the specification binds at these crossings. The other
+three crossings held every row that these benches judge.
 
 | Corner | Devices | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|

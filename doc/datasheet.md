@@ -65,11 +65,12 @@ the next, and no window loses a step.
 The count gate and sample lines leave kit buffers on `vddd` and drive PMOS gates on `vdda`, so the
 two supplies must stay within 50 mV of each other.
 
-Hold `enable` low while the supplies come up. The logic is reset only by a falling edge or low level
-of `enable`, so a converter powered up with `enable` already high can give codes and `valid` from
-registers that were never reset until `enable` has been low once. The corners named below are typical (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, -20 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 105 C, bcs
-resistors and capacitors).
+Hold `enable` low while the supplies come up. The start-up and first-window figures hold once
+power-down has settled; after a fast supply ramp, keep `enable` low until it has. The logic is reset
+only by a falling edge or low level of `enable`, so a converter powered up with `enable` already
+high can give codes and `valid` from registers that were never reset until `enable` has been low
+once. The corners named below are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs resistors
+and capacitors) and fast (ff, 1.32 V, 105 C, bcs resistors and capacitors).
 
 ## Conversion timing
 
@@ -91,7 +92,8 @@ with `valid` at the start of the next one. The first code therefore comes 220 to
 
 ## Electrical characteristics
 
-Every figure below names its corner, its source and the run that made it. The source is "model"
+A figure in % of full scale is a share of the code or frequency span from -0.4 to +0.4 V, twice
+the full-scale code. Every figure below names its corner, its source and the run that made it. The source is "model"
 for the real-number model, "schematic" for transistor-level blocks with estimated wire loads, and
 "extracted" for runs in which the drawn ring core is simulated from its extraction and every other
 analog block as its schematic. "CI 5568718" is the clean-clone `.ci/run` of commit 5568718. A
@@ -141,10 +143,11 @@ specification sets the power at typical and the SNDR at slow.
 The specification's ranges also allow slow devices with the high supply, fast devices with the low
 supply, and each device corner with the other corner's resistors and capacitors. Each block's bench
 was run once at each crossing with `make crossed`, outside the sign-off, on the circuit of commit
-fac3f27 (`doc/crossed_corners.md`). At fast devices, 1.32 V, 105 C with wcs resistors and
-capacitors the crossing tap buffers of VCO N miss edges and the converter does not work, because
-the buffers' tail current is set by a resistor that is high there. The other three crossings held
-every row that the benches judge.
+fac3f27 (`doc/crossed_corners.md`). At fast devices and 105 C with wcs resistors and capacitors,
+at 1.32 V and also at 1.08 V, the tap buffers of the faster VCO miss edges at full-scale input and
+the converter does not work, because the buffers' tail current is set by a resistor that is high
+there. `make crossed` runs the 1.32 V crossing; the 1.08 V one is not among its corners. The other
+three crossings that it runs held every row that the benches judge.
 
 | Crossing | Worst step | Lock | Raw INL | Span | First-window error | Code truth |
 |---|---|---|---|---|---|---|
