@@ -16,9 +16,11 @@ xm15 x q h vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 $ as xm5
 * which stage 1 does anyway.
 xm16 x q gate vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ beats the xm1 leakage, minimum
 
-* Evaluate stage, precharged low while clk is high
+* Evaluate stage, precharged low while clk is high. The header xm18 cuts
+* the pull-up of y in power-down, so that xm14 need not overpower it.
 xm6 y clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ small y, minimum clk load
-xm7 c clk vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 $ y must rise before s glitches
+xm18 d enb vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 $ twice xm7, so the stack stays fast
+xm7 c clk d vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 $ y must rise before s glitches
 xm8 y x c vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 $ as xm7
 
 * State stage, driven while clk is low
@@ -30,10 +32,12 @@ xm11 s y vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ pulls a glitch back fast
 xm12 q s vdda vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 $ drives the bridge wire
 xm13 q s vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 $ as xm12
 
-* Power-down, y low so that s is high and q low. Node b is clamped
-* because clk and gate are both low there.
-xm14 y enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ clamp, minimum
+* Power-down, y low so that s is high, q low and x high, whatever count
+* was held. Nodes b and d are clamped because the devices on either side
+* of them are off there.
+xm14 y enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ clamp, minimum, nothing pulls y up
 xm17 b enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ clamp, minimum
+xm19 d enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ clamp, minimum, also holds c through xm7
 
 * Wiring
 cw_x x vss 0.3f
@@ -41,4 +45,5 @@ cw_y y vss 0.3f
 cw_s s vss 0.4f
 cw_q q vss 0.5f
 cw_h h vss 0.1f
+cw_d d vss 0.2f
 .ends

@@ -246,3 +246,8 @@ for none), and the bench or test of this project that covers it.
        error within 0.1% of full scale, ``skew_ps`` within 10% and power within 1%, at typical
        and fast, on the single-ended buffer and again on the crossing buffer.
      - ``adc_wake`` prints ``steps_p`` and ``steps_n``. The xtrtol comparisons in the README.
+   * - E7
+     - At fast under mismatch, a divider holding q high stayed in contention in power-down.
+     - major
+     - A header cuts the divider's y pull-up in power-down.
+     - ``powerdown_counted`` at fast, 5 mismatch samples.

@@ -155,7 +155,9 @@ tail current, and when it first passes about one NMOS threshold a detector on th
 seed plates of A0 and B1, which starts the two rings in anti-phase. The detector holds its state
 until power-down, because the supply can dip while the bias settles. In power-down every wide
 current source sits at Vds = 0 behind a minimum-length cut, the `ibias` pin is opened, the ring
-supplies are clamped to `vss` and every node is held at a rail.
+supplies are clamped to `vss` and every node is held at a rail. A header on each divider's
+evaluate stack cuts it from `vdda`, so every divider enters power-down with q low whatever count it
+held.
 
 ## Ring core layout
 

@@ -226,6 +226,18 @@ they were met.
 - **Divider node floats with the gate high in power-down.** With the gate line high and enable low,
   one divider node floats and the cell draws 2.5 uA. The logic holds the count gate low in reset,
   so this state does not occur in the IP.
+- **Divider stuck in contention in power-down at fast.** In power-down the tap is low, so the two
+  PMOS of the evaluate stack pull y up whenever x is low, and a divider that holds q high holds x
+  low. Only the minimum clamp on y pulled against them, and at fast mismatch decided: in the
+  `powerdown_counted` bench (fast, 5 fixed-seed mismatch samples, power-down entered after 20 ns of
+  counting), 4 of 5 samples left one divider with y mid-rail and q high, drawing 100.3 to 105.9 uA
+  against 2 uA. A header PMOS on enb now cuts the stack's supply in power-down, with a clamp on the
+  node below it, so y is pulled low against nothing and every divider ends with q low whatever it
+  held. The same bench then read 1.30 to 1.32 uA and no divider node off its level in all 5 samples,
+  and 0 nodes off at typical, slow and fast on nominal devices. The `powerdown` bench read 1.27 uA
+  at fast and no floating node at any corner (`signoff sim` runs of the working tree before this
+  commit). In a one-divider harness outside the project (kit buffer on the gate line, 1.52 ns tap
+  period at slow) the header moved the divider's gate acceptance by at most 20 ps, towards less lag.
 
 - **Clock trees on the counter clocks.** In the first routed run the TSPC outputs were clocks in the
   flow, and the tree builder gave each of them three to four clock buffers for its single register.
