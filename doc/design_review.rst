@@ -246,6 +246,11 @@ for none), and the bench or test of this project that covers it.
        error within 0.1% of full scale, ``skew_ps`` within 10% and power within 1%, at typical
        and fast, on the single-ended buffer and again on the crossing buffer.
      - ``adc_wake`` prints ``steps_p`` and ``steps_n``. The xtrtol comparisons in the README.
+   * - E6
+     - At slow, latch lead plus divider lag exceeded a step; a trusted counter missed its tap.
+     - major
+     - The decoder also distrusts a counter whose tap falls within two steps after the open.
+     - ``adc_edge`` at slow, four leads; ``logic``, late opening.
    * - E7
      - At fast under mismatch, a divider holding q high stayed in contention in power-down.
      - major

@@ -26,11 +26,13 @@ GRID = 50
 WINDOWS = 2
 DROP_WINDOWS = 7
 GATE_SHARE = 0.5
+OPEN_SHARE = 1.5
 SETTINGS = {
     "skew": "taps rising at the measured skew, gate and latch at their typical delays",
     "skew_beyond": "taps rising one step beyond the measured skew",
     "gate_late": "the count gate half a step after the latch aperture",
     "gate_early": "the count gate half a step before the latch aperture",
+    "open_late": "the count gate opening 1.5 steps and closing half a step after the latch aperture",
 }
 SUMMARY = ("windows", "restart_windows", "failures", "unknown_outputs")
 WINDOW_FIELDS = ("p_open_p", "p_close_p", "steps_p", "truth_p", "clear_a_p", "clear_b_p",
@@ -42,7 +44,7 @@ CASES = {
 RUN_SECONDS = 120
 
 # Long runs under gate skew, one for each distance from the open to the close position
-PAIR_SETTINGS = ("gate_late", "gate_early")
+PAIR_SETTINGS = ("gate_late", "gate_early", "open_late")
 PAIR_WINDOWS = 30
 PAIR_DRIFT = 1.07
 WINDOW_SECONDS = 200e-9
@@ -113,7 +115,17 @@ def changes(parameters, setting, vinp, vinn):
         return {"gate_delay": sample_delay + GATE_SHARE * step}
     if setting == "gate_early":
         return {"sample_delay": gate_delay + GATE_SHARE * step}
+    if setting == "open_late":
+        return {"gate_delay": sample_delay + GATE_SHARE * step}
     raise MeasurementError(f"unknown setting {setting!r}")
+
+
+def open_lag(parameters, setting, vinp, vinn):
+    """Extra delay of the gate's opening at the dividers, in seconds, for a setting."""
+    if setting != "open_late":
+        return 0.0
+    step = 1 / (10 * max(frequency(parameters, "p", vinp), frequency(parameters, "n", vinn)))
+    return (OPEN_SHARE - GATE_SHARE) * step
 
 
 def own_input(parameters, vco, target):
@@ -241,7 +253,8 @@ class Bench:
         moved = changes(self.typical, setting, vinp, vinn)
         parameters.update({key: float(f"{value:.6g}") for key, value in moved.items()})
         plusargs = {"vinp": f"{vinp:.6f}", "vinn": f"{vinn:.6f}", "bound_p": f"{self.bounds['p']:.6f}",
-                    "bound_n": f"{self.bounds['n']:.6f}", "windows": WINDOWS, **extra}
+                    "bound_n": f"{self.bounds['n']:.6f}", "windows": WINDOWS,
+                    "open_lag": f"{open_lag(self.typical, setting, vinp, vinn):.6g}", **extra}
         result = simulate(self.folder, self.program, name, parameters, plusargs)
         result.update(name=name, setting=setting, level=level, phase_p=phase_p, phase_n=phase_n)
         self.runs.append(result)

@@ -70,21 +70,29 @@ module tisel_ctrl_vco (
         return 14'(delta) * 14'sd10 + 14'(offset(p_close, tap)) - 14'(offset(p_open, tap));
     endfunction
 
-    // Distrust a counter whose tap fell within a step of either sample. A counter is settled
-    // only if no sample follows its tap by a step either, because the divider is still taking
-    // in the gate for about a step after its clock edge.
+    // Distrust a counter whose tap falls at a latched position or in the two steps after it.
+    // The latch reads its taps before the sample edge and the divider takes the gate after it,
+    // together up to about 1.5 steps at slow, so such a fall can be missed at the open or
+    // counted at the close. A counter is settled only if its tap is also clear of the position
+    // after it at both samples, because the divider is still taking in the gate for about a
+    // step after its clock edge. Where no counter of a VCO is settled, the close guard narrows
+    // to the tap and the position before it, because a divider stops counting soon after the
+    // gate falls.
     always_comb
         for (int r = 0; r < 4; r++) begin
             logic [3:0] tap;
             logic [3:0] tap_before;
+            logic [3:0] tap_two_before;
             logic [3:0] tap_after;
 
             tap = COMB[4 * r +: 4];
             tap_before = tap == 4'd0 ? 4'd9 : tap - 4'd1;
+            tap_two_before = tap_before == 4'd0 ? 4'd9 : tap_before - 4'd1;
             tap_after = tap == 4'd9 ? 4'd0 : tap + 4'd1;
-            safe[r] = !(p_open == tap || p_open == tap_before
+            safe[r] = !(p_open == tap || p_open == tap_before || p_open == tap_two_before
                      || p_close == tap || p_close == tap_before);
-            settled[r] = safe[r] && p_open != tap_after && p_close != tap_after;
+            settled[r] = safe[r] && p_open != tap_after && p_close != tap_after
+                         && p_close != tap_two_before;
         end
 
     // Choose within each ring, settled counters first

@@ -183,11 +183,16 @@ module tisel_model (
         phase_n = start_phase[1];
     endtask
 
-    // Count gate as seen by the dividers
+    // Count gate as seen by the dividers. A bench can make the dividers take the opening later
+    // than the closing (+open_lag=SECONDS), as the transistor divider does.
     logic gate = 1'b0;
+    real  open_lag = 0.0;
+
+    initial
+        void'($value$plusargs("open_lag=%f", open_lag));
 
     always @(count_en)
-        gate <= #(gate_delay * 1e12) count_en;
+        gate <= #((count_en ? gate_delay + open_lag : gate_delay) * 1e12) count_en;
 
     // Falling edges of the counted taps A0, A2, B0, B2 (comb positions 0, 2, 5, 7), toggled once per edge.
     // One word per divider, because Icarus wakes every reader of a packed vector on any of its bits.

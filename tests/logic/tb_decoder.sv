@@ -115,8 +115,8 @@ module tb_decoder;
         open_position[106][0] = 6;  close_position[106][0] = 4;  open_position[106][1] = 1;  close_position[106][1] = 9;
         open_position[107][0] = 5;  close_position[107][0] = 7;  open_position[107][1] = 2;  close_position[107][1] = 0;
 
-        // P closes one step after A0 fell, and A0 loses that count
-        open_position[HOLD_WINDOW][0] = 8;  close_position[HOLD_WINDOW][0] = 1;
+        // P opens two steps before A2 falls, and A2 misses that fall
+        open_position[HOLD_WINDOW][0] = 0;  close_position[HOLD_WINDOW][0] = 4;
         open_position[HOLD_WINDOW][1] = 0;  close_position[HOLD_WINDOW][1] = 1;
 
         // Bubbles one to three taps away from the falling boundary
@@ -157,13 +157,16 @@ module tb_decoder;
                 r = 4 * v + c;
                 counted[r] = floor_div10(close_total[v] - comb) - floor_div10(open_total[v] - comb);
 
-                // Miscount a tap that fell within a step of a sample, as a skewed gate would
+                // Miscount a tap that fell near a sample, as the latch lead and divider lag allow:
+                // at the tap's own position and in the two positions before it at the open, at the
+                // tap's own position and the one before it at the close
                 error = 0;
                 if (open_position[w][v] == comb && $random(seed) % 2) error += 1;
                 if (open_position[w][v] == (comb + 9) % 10 && $random(seed) % 2) error -= 1;
+                if (open_position[w][v] == (comb + 8) % 10 && $random(seed) % 2) error -= 1;
                 if (close_position[w][v] == comb && $random(seed) % 2) error -= 1;
                 if (close_position[w][v] == (comb + 9) % 10 && $random(seed) % 2) error += 1;
-                if (w == HOLD_WINDOW && r == 0) error -= 1;
+                if (w == HOLD_WINDOW && r == 1) error -= 1;
                 if (error != 0) injected++;
                 counted[r] = counted[r] + error;
             end

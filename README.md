@@ -86,12 +86,16 @@ The crossed corners are in `doc/crossed_corners.md`.
 
 The `logic` bench runs the RTL of `tisel_ctrl` around the model in Icarus. It walks the open and
 close positions of both VCOs through all ten positions, at the measured rise/fall skew and one step
-beyond it, and with the count gate half a step before and after the latch aperture. It forces
+beyond it, with the count gate half a step before and after the latch aperture, and with the gate
+opening 1.5 steps and closing half a step after it, as the divider's lag at slow does. It forces
 windows with no clear ring A counter on one VCO and no clear ring B counter on the other, drops
 `enable` for one cycle in the middle of a window, and holds each VCO's decoded steps to its true
-phase within 1.027 steps. The model's divider takes the gate at one instant, so the rule that
-distrusts a counter whose tap lies just before a window edge is not exercised there. A slip that
-removed it went uncaught in a trial run, and only the transistor benches cover it.
+phase within 1.027 steps. The model's divider takes the gate at one instant, apart from that
+delayed opening, so it does not exercise the settled rule's guard of the position after a tap: a
+copy with that guard removed passed the bench (a `signoff sim` run of the working tree), and only
+the transistor benches cover it. The two planted decoder faults, which narrow the open guard or
+move the close guard, fail the bench. `adc_edge` converts the first window at slow with `enable`
+stepped by 40 ps over one ring step, so that its edges land just after a counted tap falls.
 
 Two VCOs that run at nearly the same frequency near 0 V could pull each other into lock and leave a
 dead band of a few codes that the 50 mV transfer grid never shows. The `coupling` bench of
@@ -139,10 +143,13 @@ cycles 18 and 19, the logic reads them in cycle 19, and the code appears with `v
 of the next window.
 
 Each VCO counts the falling edges of taps A0, A2, B0 and B2 (comb positions 0, 2, 5 and 7) in a TSPC
-divider followed by a ripple counter. A counter is trusted when neither window edge was latched at its own
-position, the one before or the one after, because the divider takes in the gate for about a step
-after its clock edge. Where no counter of a VCO is trusted, one clear of its own position and the
-one before is taken. Each VCO takes its steps from ring A (A0, else A2) when that
+divider followed by a ripple counter. A counter is trusted when neither window edge was latched at
+its own position, the two before it or the one after it. The latch reads its taps before the sample
+edge and the divider takes the gate after it, up to about 1.5 steps together at slow, and the
+divider goes on taking in the gate for about a step after its clock edge. Where no counter of a VCO
+is trusted, one is taken whose tap is clear of its own position and the two before it at the open,
+and of its own position and the one before it at the close; with counters at 0, 2, 5 and 7 there is
+always one. Each VCO takes its steps from ring A (A0, else A2) when that
 ring has a trusted counter, otherwise from ring B (B0, else B2), and the code is the difference of
 the two VCOs' steps. A latched pattern decodes to the position p whose tap is low while the tap at
 p+1 is high. Where a pattern has several such boundaries, the one nearest to a clean pattern wins.

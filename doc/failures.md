@@ -284,6 +284,29 @@ they were met.
   window opening at 1 and closing at 6, for one), so the divider must also settle within about
   half a step of the gate edge (open).
 
+- **Window edge just before a counted tap lost a period at slow.** With the first window opening at
+  position 0, A0 had fallen and B1, which fell 50 to 90 ps before the sample edge, still read high,
+  because the latch's aperture leads its clock edge by about 90 ps at slow. The decoder then trusted
+  A2, but A2's tap fell only about 80 to 120 ps after the count gate reached the dividers, which
+  still missed it: the divider's first stage takes its pull-up from the gate line and takes an
+  opening gate only about 130 ps before a tap falls when it holds s high. Latch lead and divider lag
+  together exceed the 152 ps step at full scale, while the decoder distrusted only a counter whose
+  tap was at a latched position or the one before. In the new `adc_edge` bench (slow, +0.4 V,
+  enable 1.29, 1.33, 1.37 and 1.41 ns before a clock edge) the old decoder gave code 627 against
+  636 at the first three leads, 9.3 to 10.3 LSB of code truth, and ring A and ring B disagreed by
+  ten steps at 1.29 ns. The latch and divider were characterised one at a time in a harness
+  outside the project, at each corner, before choosing where to mend: a wider divider stack took
+  the opening gate sooner but then counted after the close, and a wider latch pull-up cut the lead
+  only from 90 to 77 ps, so neither cell alone closes the gap at slow. The decoder now also
+  distrusts a counter whose tap is two positions after the open sample, and a settled counter must
+  also be clear of that position at the close; with counters at 0, 2, 5 and 7 a usable counter
+  always remains. The same four leads then gave code 636 and 637, 0.42 to 0.66 LSB and no
+  disagreement, with the divider of the power-down fix (`signoff sim` runs of the working tree before
+  this commit, made before the settled rule's guard of the position after the tap, which it kept
+  from the old rule, was put back; at these four leads that guard picks the same counters). The
+  `logic` bench now also opens the gate 1.5 steps after the latch aperture; the old decoder failed
+  100 of its 1279 windows there, the new one none.
+
 ## Benches and simulation
 
 - **xtrtol 7 on the crossing tap buffer.** On the single-ended buffer `adc_wake` at xtrtol 7 held
