@@ -6,9 +6,10 @@ from . import report
 from .rawfile import transient
 from .waveform import MeasurementError, average, crossings
 
+# Each divider's q is the core's output c0 to c7, in this order
 DIVIDERS = [f"{vco}_{tap}" for vco in ("p", "n") for tap in ("a0", "a2", "b0", "b2")]
-# each divider's q is the core's output c0 to c7, in the order above
-# power-down level of each divider node: x high, y low, s high, q low
+
+# Power-down level of each divider node: x high, y low, s high, q low
 LEVELS = {"x": 1, "y": 0, "s": 1, "q": 0}
 LEVEL_LIMIT = 0.1
 READ_FROM = 100e-9

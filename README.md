@@ -23,7 +23,7 @@ are equal whatever the rise and fall delays are.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 5568718 (`signoff run` on
+Every figure below comes from the clean-clone run of `.ci/run` on commit a59f2ca (`signoff run` on
 both configurations), unless the Run column names another. The source "extracted rings" means the
 drawn ring core with its extracted capacitance and every other block as its schematic with
 estimated wire loads, and "model" the real-number model (`doc/model.md`) with the RTL of the logic.
@@ -31,58 +31,61 @@ A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Corner | Source | Run | State |
 |---|---|---|---|---|---|---|
-| phase_step | at most 15% | 0.93%, 2.61%, 1.05% | typical, slow, fast | extracted rings | CI | met |
-| phase_step_mismatch | at most 15% in each of 10 samples | 23.6% to 95.7%; in samples 3, 8, 9 and 10 the steps never came within half a step of even | typical | extracted rings | CI | open: unmet after three attempts with the crossing buffer |
+| phase_step | at most 15% | 0.94%, 2.57%, 1.20% | typical, slow, fast | extracted rings | CI | met |
+| phase_step_mismatch | at most 15% in each of 10 samples | 23.7% to 95.6%; in samples 3, 8, 9 and 10 the steps never came within half a step of even | typical | extracted rings | CI | open: unmet after three attempts with the crossing buffer |
 | ring_startup | at most 20 ns | 7.6, 11.7, 6.1 ns (34 ns, the whole run, in samples 3, 8, 9 and 10, which the row does not judge) | typical, slow, fast | extracted rings | CI | met |
 | ring_step (ring core alone) | at most 15% | 0.34%, 0.73%, 0.48% | typical, slow, fast | extracted | CI | met |
 | vco_coupling (ring core alone) | at most 0.01 fF | 0 fF | extraction | extracted | CI | met |
 | tuning_span | at least 300 MHz at slow | 353.0 MHz | slow | extracted rings | CI | met |
-| tuning_span (for reference) | | 374.0, 359.4 MHz | typical, fast | extracted rings | CI | |
+| tuning_span (for reference) | | 374.0, 359.5 MHz | typical, fast | extracted rings | CI | |
 | raw_inl | at most 3% | 0.282%, 0.156%, 0.138% | typical, slow, fast | extracted rings | CI | met |
 | raw_inl_stretch | at most 1% (stretch) | as raw_inl | every corner | extracted rings | CI | met |
 | offset | 3 sigma of 10 samples (stretch) | -9.3% to +9.9% of full scale (mean +0.29%, sigma 3.20%); samples from -6.4% to +4.5% | typical | extracted rings | CI | reported |
 | noise | estimate from .noise (stretch) | 286, 273, 352 uV | typical, slow, fast | schematic | CI | reported |
-| wake_code | at most 1% | 0.022%, 0.038%, 0.096% | typical, slow, fast | extracted rings | CI | met |
-| code_truth | at most 1.5 LSB | 0.32, 0.64, 0.75 LSB | typical, slow, fast | extracted rings | CI | met |
-| decoders_agree | 0 | 0 (1, 0 and 2 decoder pairs compared) | typical, slow, fast | extracted rings | CI | met |
-| code_truth_typical | at most 1.5 LSB | 0.66 LSB | typical | extracted rings | CI | met |
+| wake_code | at most 1% | 0.024%, 0.108%, 0.095% | typical, slow, fast | extracted rings | CI | met |
+| code_truth | at most 1.5 LSB | 0.31, 0.63, 0.75 LSB | typical, slow, fast | extracted rings | CI | met |
+| decoders_agree | 0 | 0 (no decoder pair compared at any corner) | typical, slow, fast | extracted rings | CI | met |
+| code_truth_typical | at most 1.5 LSB | 0.90 LSB | typical | extracted rings | CI | met |
 | monotonic | 0 reversals | 0 | typical | extracted rings | CI | met |
-| restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.91 LSB | typical | extracted rings | CI | met |
-| power | at most 1.6 mW | 1.96 mW: 1.02 analog, 0.01 kit buffers, 0.93 routed logic | typical | extracted rings and routed logic | CI | open: unmet after three attempts |
-| pd_current | at most 2 uA at fast | 1.24 uA | fast | extracted rings | CI | met |
+| restart_unknown, restart_code_truth | 0, at most 1.5 LSB | 0, 0.43 LSB | typical | extracted rings | CI | met |
+| edge_code_truth, edge_decoders_agree | at most 1.5 LSB, 0 | 0.42 to 0.66 LSB, 0 (one decoder pair compared) | slow, `enable` 1.29, 1.33, 1.37 and 1.41 ns before a clock edge | extracted rings | CI | met |
+| power | at most 1.6 mW | 1.95 mW: 1.02 analog, 0.01 kit buffers, 0.92 routed logic | typical | extracted rings and routed logic | CI | open: unmet after three attempts |
+| pd_current | at most 2 uA at fast | 1.27 uA | fast | extracted rings | CI | met |
 | pd_floating | 0 nodes | 0 | every corner | extracted rings | CI | met |
+| pd_counted_current, pd_counted_dividers | at most 2 uA, 0 nodes, in each of 5 samples | 1.30 to 1.32 uA, 0 | fast, mismatch | extracted rings | CI | met |
 | logic_leakage | reported (stretch) | 0.21 uA | fast | extracted rings | CI | kit buffers on vddd only |
-| model_match | at most 1% of span | 0.236%, 0.371%, 0.166% | typical, slow, fast | model and extracted rings | CI | met |
-| model_sndr | at least 52 dB | 55.8 dB (54.7 dB without the LUT) | slow | model | CI | met |
-| model_sndr_stretch | at least 55 dB (stretch) | 55.8 dB | slow | model | as model_sndr | met |
-| logic_bench, logic_reset | 0, 0 | 0, 0 (905 windows) | once | model and RTL | CI | met |
-| flow_setup, flow_hold | at least 0 ns | 0.390 ns (slow), 0.113 ns (fast) | slow and fast Liberty, 5% derate | routed logic | CI | met |
+| model_match | at most 1% of span | 0.238%, 0.418%, 0.179% | typical, slow, fast | model and extracted rings | CI | met |
+| model_sndr | at least 52 dB | 55.9 dB (54.5 dB without the LUT) | slow | model | CI | met |
+| model_sndr_stretch | at least 55 dB (stretch) | 55.9 dB | slow | model | as model_sndr | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 (1279 windows) | once | model and RTL | CI | met |
+| flow_setup, flow_hold | at least 0 ns | 0.256 ns (slow), 0.122 ns (fast) | slow and fast Liberty, 5% derate | routed logic | CI | met |
 | flow_route | 0 | 0 | once | routed logic | CI | met |
 
 The `ring` bench prints two step figures for each VCO. `step_error_pct` is read at the latch
 inputs, after the tap buffers, and is the one the rows judge. `crossing_step_error_pct` is read
 where each ring node falls through its partner in the other ring, ahead of the buffers, so you can
-tell a ring fault from a buffer fault. In the CI run the crossings read 0.18%, 0.32% and 0.26% at
+tell a ring fault from a buffer fault. In the CI run the crossings read 0.20%, 0.31% and 0.27% at
 typical, slow and fast, and 3.0% to 6.6% in the 10 mismatch samples. The rings meet the mismatch
 row, and the crossing tap buffer's own delay spread is what misses it (design failures, rings and
 tap buffers). Where the steps never come within half a step of even, the bench still gives them,
 and gives as lock time the whole run after the release.
 
-All five planted faults were caught in that run: the pin switch (pd_current), the decoder guard
-(logic_bench), the doubled degeneration (model_sndr), the tap buffer's tail gate on vss
-(phase_step) and the seed plates (LVS of the ring core).
+All six planted faults were caught in that run: the pin switch (pd_current), the two decoder
+guards (logic_bench, 102 and 224 failed windows), the doubled degeneration (model_sndr), the tap
+buffer's tail gate on vss (phase_step) and the seed plates (LVS of the ring core).
 
-At typical the five DC inputs of `adc_convert` gave codes -674, -341, 0, 341 and 674, in order.
+At typical the five DC inputs of `adc_convert` gave codes -674, -342, 0, 342 and 674, in order.
 `adc_wake` converts one window after `enable` and reads the settled code from the rates of the taps
 over the last 40 ns of that window, so `decoders_agree` compares the two decoders only where both
-were clear in that window. At slow neither VCO had both clear, and the row does not judge the five
-windows of `adc_convert` or the restart window. The analog power of 1.02 mW at typical covers vdda
-and the `ibias` pin. It is 0.09 mW above that of the single-ended tap buffer, because the crossing
-buffers and their bias line draw a static current from vdda. The kit buffers on vddd add 0.011 mW.
-The logic's power comes from its routed netlist, replayed on the inputs that d_cosim recorded in the
+were clear in that window. In this run no VCO had both clear at any corner, because the decoder now
+trusts fewer counters whose taps fall near a window edge, so the row compared no pair there;
+`adc_edge` compared one, at the 1.41 ns lead. The row does not judge the five windows of
+`adc_convert` or the restart window. The analog power of 1.02 mW at typical covers vdda and the
+`ibias` pin. It is 0.09 mW above that of the single-ended tap buffer, because the crossing buffers
+and their bias line draw a static current from vdda. The kit buffers on vddd add 0.011 mW. The
+logic's power comes from its routed netlist, replayed on the inputs that d_cosim recorded in the
 same run, with the extracted wire load (`doc/logic_flow.md`). The datasheet is `doc/datasheet.md`.
-The drawn ring core is 3057 um2.
-The crossed corners are in `doc/crossed_corners.md`.
+The drawn ring core is 3057 um2. The crossed corners are in `doc/crossed_corners.md`.
 
 The `logic` bench runs the RTL of `tisel_ctrl` around the model in Icarus. It walks the open and
 close positions of both VCOs through all ten positions, at the measured rise/fall skew and one step
@@ -255,12 +258,13 @@ signoff sim signoff/tisel.toml ring --corner typical --samples 0
 
 Each run is one ngspice process on one thread. `adc_convert` starts one process per level, as many
 at once as the machine gives it cores, and `model` runs up to four ngspice processes side by side
-and then Icarus. The whole-IP decks (`adc_wake`, `adc_convert`, `adc_restart`) set `xtrtol=3`,
-because ngspice otherwise lowers its truncation-error tolerance from 7 to 1 for the XSPICE bridges
-and d_cosim ("Reducing trtol to 1 for xspice 'A' devices" in the log) and takes about 1.5 times the
-time points. At 7, the value of the core decks, which hold no XSPICE instance, the crossing tap
-buffer's steps and codes moved too far (see below). Every deck runs at reltol
-1e-4.
+and then Icarus. The whole-IP decks (`adc_wake`, `adc_convert`, `adc_restart`, `adc_edge`) set
+`xtrtol=3`, because ngspice otherwise lowers its truncation-error tolerance from 7 to 1 for the
+XSPICE bridges and d_cosim ("Reducing trtol to 1 for xspice 'A' devices" in the log) and takes about
+1.5 times the time points. At 7, the value of the core decks, which hold no XSPICE instance, the
+crossing tap buffer's steps and codes moved too far (see below). Every deck runs at reltol 1e-4.
+`adc_edge` takes the setting of the other whole-IP decks; no side-by-side run of its own figures at
+another xtrtol was made.
 
 ### Whole runs
 
@@ -277,41 +281,47 @@ row.
 | clean-clone `.ci/run` on this machine | ae9ece8 | 8 cores, with the flow and simulations of this work on top (load average up to about 24) | 134.3 min | 397 min | rows failed: two `transfer` runs hit their 60-minute time-out |
 | clean-clone `.ci/run`, VCO-only frequency benches, new routing | ff5a157 | 8 cores, the run above still on 1 to 5 of them for its first 30 minutes | 57.3 min | 308 min | 46.8 min for the rows, its planted faults 3.7 |
 | clean-clone `.ci/run`, the same with the model's sine at slow only | 5568718 | 8 cores, nothing else running | 56.6 min | 318 min | 45.6 min for the rows, its planted faults 3.5 |
+| clean-clone `.ci/run`, with `adc_edge` and `powerdown_counted` | a59f2ca | 8 cores, nothing else running | 37.7 min | 228 min | 29.4 min for the rows, its planted faults 3.8 |
 
-The run of 5568718 is within 60 minutes but not within 300 CPU minutes, and it is not half of any
-run of ae9ece8. The run of ae9ece8 on this machine shared it with other work and lost two runs to
-their time-out, so it is no reference, and the design review's 301 CPU minutes still stand as the
-reference (half of it, about 150 CPU minutes). The two runs of this release differ by 10 CPU
-minutes, more than the cut between them, so a run's CPU time varies by a few percent with what the
-machine shares. About 145 CPU minutes go to the nine whole-IP runs (`adc_wake` at three corners,
-`adc_convert` at five levels and `adc_restart`), which simulate about 2,200 ns of the whole IP at
-about 4 s of CPU per ns, nearly all of it in the kit's PSP devices. The sign-off starts its runs in
-the order of its rows, so `adc_restart`, whose rows follow the locked ones, started 23 minutes into
-the sign-off and ended it. `make flow` took 6.7 minutes on two threads beside pytest. On a 2-core
-machine the same work would take over CI's 120 minutes.
+The run of a59f2ca is within 60 minutes and 300 CPU minutes, though it added four whole-IP runs
+(`adc_edge`) and five core runs (`powerdown_counted`) to the sign-off; each bench that both runs
+hold ran 1.5 to 2 times faster than in the run of 5568718, while their circuits changed only in the
+divider, so most of the difference is likely the machine's, and the 318 CPU minutes of 5568718 say
+what a slower machine of this kind takes. Neither run is half of any run of ae9ece8. The run of
+ae9ece8 on this machine shared it with other work and lost two runs to their time-out, so it is no
+reference, and the design review's 301 CPU minutes still stand as the reference (half of it, about
+150 CPU minutes). Most of the CPU time goes to the thirteen whole-IP runs (`adc_wake` at three
+corners, `adc_convert` at five levels, `adc_restart` and `adc_edge` at four leads), which simulate
+about 3,200 ns of the whole IP, nearly all of it in the kit's PSP devices. The sign-off starts its
+runs in the order of its rows, so `adc_restart` and `adc_edge`, whose rows follow the locked ones,
+started 10 to 16 minutes into the sign-off and ended it. `make flow` took 3.8 minutes on two threads
+beside pytest. On a 2-core machine the same CPU time alone would take about 115 minutes, close to
+CI's 120 (an estimate, not a run).
 
 ### Each bench
 
-The minutes are the wall time of each run in the clean-clone `.ci/run` on commit 5568718, read
+The minutes are the wall time of each run in the clean-clone `.ci/run` on commit a59f2ca, read
 from the times of its run folder's files, with up to 20 processes sharing the 8 cores, so a run
 alone is faster. The `model` bench prints the CPU minutes of its own runs. The CPU minutes of the
 last column were measured with `signoff sim BENCH --corner C` and `/usr/bin/time`, one bench at a
 time on the commit named, with other runs sharing the machine.
 
-| Bench | Simulated | Runs in the sign-off | Minutes each in CI of 5568718 | CPU minutes each, own run | Commit of the own run |
+| Bench | Simulated | Runs in the sign-off | Minutes each in CI of a59f2ca | CPU minutes each, own run | Commit of the own run |
 |---|---|---|---|---|---|
-| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 1.5 to 2.9 | 2.0 typical | f5ae0c8 |
-| `offset` (VCOs alone, zero then full scale) | 36 ns | 10 samples | 0.8 to 1.6 | 1.8 per sample on the whole core | 2a27467 with the 36 ns deck |
-| `transfer` (VCOs alone, 17 inputs) | 296 ns | 3 corners | 7.9 to 20.9 | 5.1 slow | f5ae0c8 |
+| `ring` (core, one full-scale input) | 36 ns | 3 corners and 10 samples | 0.6 to 1.3 | 2.0 typical | f5ae0c8 |
+| `offset` (VCOs alone, zero then full scale) | 36 ns | 10 samples | 0.4 to 0.5 | 1.8 per sample on the whole core | 2a27467 with the 36 ns deck |
+| `transfer` (VCOs alone, 17 inputs) | 296 ns | 3 corners | 3.3 to 9.1 | 5.1 slow | f5ae0c8 |
 | `noise` | .noise | 3 corners | under 0.1 | under 0.1 | af78968 |
-| `powerdown` (two cores) | 102.5 ns | 3 corners | 1.0 to 1.3 | 0.7 fast | f5ae0c8 |
-| `adc_wake` (whole IP, one window, then the routed logic's power) | 230 ns | 3 corners | 20.7 to 30.5 | 14.4 typical, 16.8 fast at xtrtol 3 | c0bcc1d (crossing buffer) |
-| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 29.5 for the five | 12.4 to 14.0 per level at xtrtol 7 | 14960fe (single-ended buffer) |
-| `adc_restart` (whole IP, enable dropped for a cycle) | 310 ns | typical | 26.0 | 16.9 at xtrtol 7 | cd68201 (single-ended buffer) |
-| `model` (block runs on the core, the VCOs alone at 17 inputs, the model in Icarus) | 101 ns of rings, two runs of 168 and 152 ns | 3 corners | 8.6 to 11.4, with 15.5, 12.5 and 18.9 CPU minutes (printed by the bench) | 9.7 slow | f5ae0c8 |
-| `logic` (Icarus) | 270 model runs | once | 0.8 | not run | |
+| `powerdown` (two cores) | 102.5 ns | 3 corners | 0.6 to 0.9 | 0.7 fast | f5ae0c8 |
+| `adc_wake` (whole IP, one window, then the routed logic's power) | 230 ns | 3 corners | 13.0 to 21.9 | 14.4 typical, 16.8 fast at xtrtol 3 | c0bcc1d (crossing buffer) |
+| `adc_convert` (whole IP, five levels side by side) | 5 x 240 ns | typical | 20.1 for the five | 12.4 to 14.0 per level at xtrtol 7 | 14960fe (single-ended buffer) |
+| `adc_restart` (whole IP, enable dropped for a cycle) | 310 ns | typical | 19.5 | 16.9 at xtrtol 7 | cd68201 (single-ended buffer) |
+| `adc_edge` (whole IP, first window at slow) | 247 ns | slow, four `enable` leads | 9.3 to 11.3 | not run | |
+| `powerdown_counted` (core, counting then power-down) | 177 ns | fast, 5 samples | 1.8 to 2.4 | not run | |
+| `model` (block runs on the core, the VCOs alone at 17 inputs, the model in Icarus) | 101 ns of rings, two runs of 168 and 152 ns | 3 corners | 4.7 to 8.1, with 9.2, 6.6 and 11.4 CPU minutes (printed by the bench) | 9.7 slow | f5ae0c8 |
+| `logic` (Icarus) | 342 model runs | once | 0.6 | not run | |
 | `flow` (OpenSTA at slow and fast) | none | once | 0.1 | not run | |
-| `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | 0.6 to 0.7 | not run | |
+| `ring_alone` (drawn rings with their loads) | 40 ns | 3 corners | 0.4 to 0.6 | not run | |
 | `coupling` (reads the extraction) | none | once | under 0.1 | not run | |
 
 Outside the sign-off, the flow (inputs as at ae9ece8) took the times below, and every thread count

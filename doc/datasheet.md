@@ -92,50 +92,54 @@ with `valid` at the start of the next one. The first code therefore comes 220 to
 
 ## Electrical characteristics
 
-A figure in % of full scale is a share of the code or frequency span from -0.4 to +0.4 V, twice
-the full-scale code. Every figure below names its corner, its source and the run that made it. The source is "model"
-for the real-number model, "schematic" for transistor-level blocks with estimated wire loads, and
-"extracted" for runs in which the drawn ring core is simulated from its extraction and every other
-analog block as its schematic. "CI 5568718" is the clean-clone `.ci/run` of commit 5568718. A
-figure marked unmet misses the specification's limit and is listed in `signoff/pending`.
+A figure in % of full scale is a share of the code or frequency span from -0.4 to +0.4 V, twice the
+full-scale code. Every figure below names its corner, its source and the run that made it. The
+source is "model" for the real-number model, "schematic" for transistor-level blocks with estimated
+wire loads, and "extracted" for runs in which the drawn ring core is simulated from its extraction
+and every other analog block as its schematic. "CI a59f2ca" is the clean-clone `.ci/run` of commit
+a59f2ca. A figure marked unmet misses the specification's limit and is listed in `signoff/pending`.
 
 | Parameter | Limit | Figure | Unit | Corner | Source | Run |
 |---|---|---|---|---|---|---|
-| Phase step error, worst | at most 15 | 0.93, 2.61, 1.05 | % of period/10 | typical, slow, fast | extracted | CI 5568718 |
-| Phase step error, 10 mismatch samples | at most 15 | 23.6 to 95.7 (unmet) | % of period/10 | typical | extracted | CI 5568718 |
-| Ring start-up, enable to anti-phase lock | at most 20 | 7.6, 11.7, 6.1 | ns | typical, slow, fast | extracted | CI 5568718 |
-| Differential tuning span | at least 300 at slow | 374, 353, 359 | MHz | typical, slow, fast | extracted | CI 5568718 |
-| Raw INL, end-point line, 17 inputs | at most 3 | 0.282, 0.156, 0.138 | % of full scale | typical, slow, fast | extracted | CI 5568718 |
-| Offset before correction, mean +/- 3 sigma of 10 samples | reported | -9.3 to +9.9 | % of full scale | typical | extracted | CI 5568718 |
-| Input-referred noise (estimate from .noise) | reported | 286, 273, 352 | uV | typical, slow, fast | schematic | CI 5568718 |
-| First-window code error after `enable` | at most 1 | 0.022, 0.038, 0.096 | % of full scale | typical, slow, fast | extracted | CI 5568718 |
-| Decoded count against tap phase | at most 1.5 | 0.32, 0.64, 0.75 | LSB | typical, slow, fast | extracted | CI 5568718 |
-| Decoded count against tap phase, five inputs | at most 1.5 | 0.66 | LSB | typical | extracted | CI 5568718 |
-| Code reversals, five rising inputs | 0 | 0 | | typical | extracted | CI 5568718 |
-| Ring A and ring B decoder disagreements | 0 | 0 | | typical, slow, fast | extracted | CI 5568718 |
-| Restart after a one-cycle `enable` drop, unknown cycles | 0 | 0 | | typical | extracted | CI 5568718 |
-| Restart, decoded count against tap phase | at most 1.5 | 0.91 | LSB | typical | extracted | CI 5568718 |
-| Analog power, `vdda` and `ibias` | | 1.02 | mW | typical | extracted | CI 5568718 |
-| Power while converting, both supplies and logic | at most 1.6 | 1.96 (unmet) | mW | typical | extracted and routed logic | CI 5568718 |
-| Logic power, routed netlist with parasitics | | 0.93 | mW | typical | routed logic | CI 5568718 |
-| Power-down current, analog | at most 2 | 1.24 | uA | fast | extracted | CI 5568718 |
-| Power-down logic supply current | reported | 0.21 | uA | fast | extracted | CI 5568718 |
-| Floating nodes in power-down | 0 | 0 | | typical, slow, fast | extracted | CI 5568718 |
-| Largest capacitance between the two VCOs | at most 0.01 | 0 | fF | extraction | extracted | CI 5568718 |
-| Model against transistors, differential frequency | at most 1 | 0.236, 0.371, 0.166 | % of span | typical, slow, fast | model and extracted | CI 5568718 |
-| SNDR, -1 dBFS sine near 1 MHz, with 64-entry LUT | at least 52 | 55.8 | dB | slow | model | CI 5568718 |
-| SNDR, the same without the LUT | | 54.7 | dB | slow | model | CI 5568718 |
-| Logic bench failures | 0 | 0 (905 windows) | | | RTL and model | CI 5568718 |
-| Unknown logic outputs after reset | 0 | 0 | | | RTL and model | CI 5568718 |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 0.390 (slow) | ns | slow, fast | routed logic | CI 5568718 |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.113 (fast) | ns | slow, fast | routed logic | CI 5568718 |
-| Router violations | 0 | 0 | | | routed logic | CI 5568718 |
+| Phase step error, worst | at most 15 | 0.94, 2.57, 1.20 | % of period/10 | typical, slow, fast | extracted | CI a59f2ca |
+| Phase step error, 10 mismatch samples | at most 15 | 23.7 to 95.6 (unmet) | % of period/10 | typical | extracted | CI a59f2ca |
+| Ring start-up, enable to anti-phase lock | at most 20 | 7.6, 11.7, 6.1 | ns | typical, slow, fast | extracted | CI a59f2ca |
+| Differential tuning span | at least 300 at slow | 374, 353, 360 | MHz | typical, slow, fast | extracted | CI a59f2ca |
+| Raw INL, end-point line, 17 inputs | at most 3 | 0.282, 0.156, 0.138 | % of full scale | typical, slow, fast | extracted | CI a59f2ca |
+| Offset before correction, mean +/- 3 sigma of 10 samples | reported | -9.3 to +9.9 | % of full scale | typical | extracted | CI a59f2ca |
+| Input-referred noise (estimate from .noise) | reported | 286, 273, 352 | uV | typical, slow, fast | schematic | CI a59f2ca |
+| First-window code error after `enable` | at most 1 | 0.024, 0.108, 0.095 | % of full scale | typical, slow, fast | extracted | CI a59f2ca |
+| Decoded count against tap phase | at most 1.5 | 0.31, 0.63, 0.75 | LSB | typical, slow, fast | extracted | CI a59f2ca |
+| Decoded count against tap phase, five inputs | at most 1.5 | 0.90 | LSB | typical | extracted | CI a59f2ca |
+| Code reversals, five rising inputs | 0 | 0 | | typical | extracted | CI a59f2ca |
+| Ring A and ring B decoder disagreements | 0 | 0 | | typical, slow, fast | extracted | CI a59f2ca |
+| Decoded count against tap phase, window edges just after a counted tap | at most 1.5 | 0.42 to 0.66 | LSB | slow, four `enable` leads | extracted | CI a59f2ca |
+| Decoder disagreements, the same four windows | 0 | 0 | | slow | extracted | CI a59f2ca |
+| Restart after a one-cycle `enable` drop, unknown cycles | 0 | 0 | | typical | extracted | CI a59f2ca |
+| Restart, decoded count against tap phase | at most 1.5 | 0.43 | LSB | typical | extracted | CI a59f2ca |
+| Analog power, `vdda` and `ibias` | | 1.02 | mW | typical | extracted | CI a59f2ca |
+| Power while converting, both supplies and logic | at most 1.6 | 1.95 (unmet) | mW | typical | extracted and routed logic | CI a59f2ca |
+| Logic power, routed netlist with parasitics | | 0.92 | mW | typical | routed logic | CI a59f2ca |
+| Power-down current, analog | at most 2 | 1.27 | uA | fast | extracted | CI a59f2ca |
+| Power-down logic supply current | reported | 0.21 | uA | fast | extracted | CI a59f2ca |
+| Floating nodes in power-down | 0 | 0 | | typical, slow, fast | extracted | CI a59f2ca |
+| Power-down current after counting, 5 mismatch samples | at most 2 | 1.30 to 1.32 | uA | fast | extracted | CI a59f2ca |
+| Divider nodes off their power-down level after counting, 5 mismatch samples | 0 | 0 | | fast | extracted | CI a59f2ca |
+| Largest capacitance between the two VCOs | at most 0.01 | 0 | fF | extraction | extracted | CI a59f2ca |
+| Model against transistors, differential frequency | at most 1 | 0.238, 0.418, 0.179 | % of span | typical, slow, fast | model and extracted | CI a59f2ca |
+| SNDR, -1 dBFS sine near 1 MHz, with 64-entry LUT | at least 52 | 55.9 | dB | slow | model | CI a59f2ca |
+| SNDR, the same without the LUT | | 54.5 | dB | slow | model | CI a59f2ca |
+| Logic bench failures | 0 | 0 (1279 windows) | | | RTL and model | CI a59f2ca |
+| Unknown logic outputs after reset | 0 | 0 | | | RTL and model | CI a59f2ca |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 0.256 (slow) | ns | slow, fast | routed logic | CI a59f2ca |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.122 (fast) | ns | slow, fast | routed logic | CI a59f2ca |
+| Router violations | 0 | 0 | | | routed logic | CI a59f2ca |
 | Ring core area | | 3057 | um2 | | drawn | `make layout` |
 
 The model's SNDR leaves out the circuit's noise, and the noise figure above is an estimate from
-.noise. The figure of merit P / (2^ENOB fs) is 778 fJ per conversion step, with P the power while
-converting at typical (1.96 mW), ENOB = (SNDR - 1.76) / 6.02 = 8.98 bits from the model's SNDR with
-the LUT at slow, and fs = 5 MS/s. The two figures come from different corners, because the
+.noise. The figure of merit P / (2^ENOB fs) is 767 fJ per conversion step, with P the power while
+converting at typical (1.95 mW), ENOB = (SNDR - 1.76) / 6.02 = 8.99 bits from the model's SNDR with
+the LUT at slow, and fs = 5 MS/s (CI a59f2ca). The two figures come from different corners, because the
 specification sets the power at typical and the SNDR at slow.
 
 ## Crossed corners
@@ -159,7 +163,7 @@ three crossings that it runs held every row that the benches judge.
 ## Typical performance curves
 
 The curves are drawn by `python3 -m measurement.datasheet_plots RUN` (`make plots`) from the raw
-files of a sign-off run. The pictures below were drawn from CI 5568718, and each PNG names its
+files of a sign-off run. The pictures below were drawn from CI a59f2ca, and each PNG names its
 source in a comment.
 
 ![Differential frequency and raw INL at each corner](tisel_transfer.png)

@@ -378,4 +378,7 @@ they were met.
   xtrtol 3, the VCO-only frequency benches and the offset read 14 ns after enable, and the flow's
   Metal2 adjustment and cell padding). xtrtol 5 was tried and moved the power at fast by 1.14%.
   The nine whole-IP runs alone take about 145 CPU minutes, so the target needs cheaper whole-IP
-  runs (fewer devices per tap in the buffers and latches) or fewer of them. Open.
+  runs (fewer devices per tap in the buffers and latches) or fewer of them. The clean-clone
+  `.ci/run` of a59f2ca, with four more whole-IP runs and five more core runs, took 37.7 minutes and
+  228 CPU minutes on a machine on which each shared bench ran 1.5 to 2 times faster, so the target
+  is met there but not shown on the slower machine. Open.

@@ -43,16 +43,16 @@ counted.
 
 ## Results
 
-`make flow` took 6.7 minutes and 9.8 CPU minutes on two threads in the clean-clone `.ci/run` of
-commit 5568718, which made every figure below.
+`make flow` took 3.8 minutes on two threads in the clean-clone `.ci/run` of commit a59f2ca, which
+made every figure below; the tool steps that print their CPU time add up to 5.5 CPU minutes.
 
 | Figure | Value |
 |---|---|
-| `setup_slack_ns` | 0.390 ns (slow) |
-| `hold_slack_ns` | 0.113 ns (fast) |
+| `setup_slack_ns` | 0.256 ns (slow) |
+| `hold_slack_ns` | 0.122 ns (fast) |
 | `route_violations` | 0 |
-| `logic_power_mw` | 0.93 mW at typical |
-| `power_mw` | 1.96 mW at typical, against at most 1.6 mW |
+| `logic_power_mw` | 0.92 mW at typical |
+| `power_mw` | 1.95 mW at typical, against at most 1.6 mW |
 
 The split below comes from `report_power -instances`, run by hand on the routed block and activity
 of commit 7d890f3, before Metal2's routing adjustment and the cell padding changed, and was not
