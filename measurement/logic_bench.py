@@ -111,12 +111,10 @@ def changes(parameters, setting, vinp, vinn):
         return {}
     if setting == "skew_beyond":
         return {"skew_p": skew_beyond(parameters, "p", vinp), "skew_n": skew_beyond(parameters, "n", vinn)}
-    if setting == "gate_late":
+    if setting in ("gate_late", "open_late"):
         return {"gate_delay": sample_delay + GATE_SHARE * step}
     if setting == "gate_early":
         return {"sample_delay": gate_delay + GATE_SHARE * step}
-    if setting == "open_late":
-        return {"gate_delay": sample_delay + GATE_SHARE * step}
     raise MeasurementError(f"unknown setting {setting!r}")
 
 
